@@ -133,6 +133,9 @@ def row_node(kind, column):
 
 # A flip in the hold runs on leakage of a few fA (-40 C) to pA (27 C) into about 2 fF. ngspice's default gmin of
 # 1 pS on every junction would discharge the nodes faster than that, so it is lowered, as in the cell benches.
+# A hold also needs abstol=1e-16 and reltol=1e-4, or the restore of a cell left a few mV from balance is decided
+# by solver noise. The macro run does not set them yet: with them its ss run costs about 36 CPU-minutes against
+# the 25 it is allowed (Bench times).
 OPTIONS = ".option klu gmin=1e-16"
 
 # Steps of at most 1 ns where a cell may be left near its metastable point (the power-up ramp, and VARR coming
@@ -186,8 +189,8 @@ def draws(text):
     return found
 
 
-def row_deck_head(corner, title, clamp=None):
-    lines = [title, f'.include "{corner.header}"', f'.include "{corner.netlist}"', OPTIONS, *row_subcircuit(), row_instance()]
+def row_deck_head(corner, title, clamp=None, options=OPTIONS):
+    lines = [title, f'.include "{corner.header}"', f'.include "{corner.netlist}"', options, *row_subcircuit(), row_instance()]
     lines.append(f"vdd vdd 0 {corner.vdd}")
     lines += static_inputs({"pre_b": corner.vdd} | ({"clamp": corner.vdd} if clamp is None else {}))
     return lines
@@ -227,6 +230,53 @@ def powerup_deck(corner, slow):
 
 def staircase_codes(top=CODES - 1):
     return list(range(top, -1, -1))
+
+
+# Retention bound of the staircases. A cell whose held value is still a stable DC state at a code keeps it through
+# any hold there, so the staircases start RETENTION_MARGIN codes above the highest VARR at which a DC sweep from
+# VDD down loses a cell's value, and every code above counts as kept.
+RETENTION_MARGIN = 4
+
+
+def retention_deck(corner, value, name):
+    """The row in its hold (wordline off, clamps on, bitlines low through the write path), every cell set to value,
+    and VARR swept down from VDD a code at a time."""
+    # At the hold's tolerances a point of the sweep can fail to converge from the one before, and ngspice then
+    # starts it afresh and may land on the other state, so the sweep keeps the default abstol and reltol.
+    lines = row_deck_head(corner, "nencell macro: DC retention of the graded row with VARR swept", options=".option klu gmin=1e-16")
+    lines += static_inputs({"wl_in": 0})
+    lines += ["v_write write 0 0", "v_write_b write_b 0 0",
+              *(f"r_write{column} write bl{column} 1k" for column in range(COLUMNS)),
+              *(f"r_write_b{column} write_b blb{column} 1k" for column in range(COLUMNS)),
+              f"vforce force 0 {corner.vdd}", "rforce force varr 100"]
+    high = corner.vdd
+    lines.append(".nodeset " + " ".join(f"v({row_node('q', column)})={value * high:g} v({row_node('qb', column)})={(1 - value) * high:g}"
+                                        for column in range(COLUMNS)))
+    nodes = " ".join(f"v({row_node(kind, column)})" for column in range(COLUMNS) for kind in ("q", "qb"))
+    lines += [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
+              f"dc vforce {high:g} 0 {-corner.lsb:.6g}", f"wrdata {name}.txt {nodes}", *draw_lines("x1"), ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def retention_levels(table, value):
+    """For each cell, the highest VARR of the sweep at which it no longer holds value, or 0. Only the highest of
+    them is a fold for certain: at a fold ngspice may solve the next point afresh and land other cells anywhere,
+    which can only raise their levels."""
+    sweep = table["v-sweep"]
+    if sweep[0] < sweep[-1]:
+        raise SimulationFailed("the retention sweep does not run from VDD down")
+    levels = []
+    for column in range(COLUMNS):
+        q, qb = table[f"v({row_node('q', column)})"], table[f"v({row_node('qb', column)})"]
+        if (q[0] > qb[0]) != bool(value):
+            raise SimulationFailed(f"cell {column} does not hold {value} at VDD in the retention sweep")
+        lost = [varr for varr, high, low in zip(sweep, q, qb) if (high > low) != bool(value)]
+        levels.append(max(lost, default=0.0))
+    return levels
+
+
+def staircase_top(corner, levels):
+    return min(CODES - 1, math.ceil(max(levels) / corner.lsb) + RETENTION_MARGIN)
 
 
 # A step of the staircase writes the row at VDD through its bitlines, as the write driver does, then opens it to
@@ -279,12 +329,12 @@ def staircase_deck(corner, value, codes, dwell, name):
     return "\n".join(lines) + "\n"
 
 
-def read_table(path):
+def read_table(path, scale="time"):
     """Columns of a wrdata file written with one scale and vector names."""
     text = pathlib.Path(path).read_text().split("\n")
     names = text[0].split()
-    if not names or names[0] != "time":
-        raise SimulationFailed(f"{path}: no header line with time first")
+    if not names or names[0] != scale:
+        raise SimulationFailed(f"{path}: no header line with {scale} first")
     columns = [[] for _ in names]
     for number, line in enumerate(text[1:], 2):
         if not line.strip():
@@ -332,6 +382,7 @@ class Row:
     at each code."""
     bits: list
     flipped: dict
+    tops: dict = dataclasses.field(default_factory=dict)
 
     def lose(self, value, column):
         """Highest code at which the cell loses a written value, or -1."""
@@ -520,12 +571,41 @@ CONTROLS = [*(f"wl_in{row}" for row in range(16)), *(f"sela{index}" for index in
 STRONG = {"pre_b", "clamp"}
 
 
-def macro_deck(corner, codes, slow, vvp, stop):
+# the sequencer's outputs in reset
+RESET_HIGH = {"pre_b", "park"}
+
+
+def macro_head(corner, options=OPTIONS):
     lines = ["nencell macro: whole macro with the sequencer in co-simulation", f'.include "{corner.header}"', f'.include "{corner.netlist}"',
-             *(f'.include "{ROOT / "cells" / "top" / name}.spice"' for name in ("array", "column", "analog")), OPTIONS]
+             *(f'.include "{ROOT / "cells" / "top" / name}.spice"' for name in ("array", "column", "analog")), options]
     lines.append("x1 vdd 0 vref ibias varr " + " ".join(f"ctl_{name}" for name in CONTROLS) + " sa_q analog")
     lines += [f"vdd vdd 0 {corner.vdd}", f"vvref vref_source 0 {corner.vref}", "rvref vref_source vref 100",
               f"iibias vdd ibias {corner.ibias}"]
+    for name in CONTROLS:
+        cell = "sky130_fd_sc_hd__buf_2" if name in STRONG else "sky130_fd_sc_hd__buf_1"
+        lines.append(f"xbuffer_{name} a_{name} 0 0 vdd vdd ctl_{name} {cell}")
+    return lines
+
+
+def reset_deck(corner):
+    """The macro in reset with the control lines held by sources, solved at ngspice's default tolerances. Its node
+    voltages start the macro deck."""
+    lines = macro_head(corner, ".option klu")
+    lines += [f"v_{name} a_{name} 0 {corner.vdd if name in RESET_HIGH else 0}" for name in CONTROLS]
+    lines += [".control", "set num_threads=1", "op", "wrnodev reset.ic", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def reset_state(path):
+    """The .ic lines of a wrnodev file, without the devices' internal nodes."""
+    lines = [line for line in pathlib.Path(path).read_text().split("\n") if line.startswith(".ic ") and "#" not in line]
+    if not lines:
+        raise SimulationFailed(f"{path} holds no node voltages")
+    return lines
+
+
+def macro_deck(corner, codes, slow, vvp, stop, state=()):
+    lines = macro_head(corner)
 
     # sequencer and host
     arguments = " ".join(f'"{argument}"' for argument in host_arguments(codes))
@@ -534,11 +614,11 @@ def macro_deck(corner, codes, slow, vvp, stop):
     lines.append(f".model sense_bridge adc_bridge in_low={corner.vdd / 2} in_high={corner.vdd / 2}")
     lines.append("xsense_buffer sa_q 0 0 vdd vdd sa_buffered sky130_fd_sc_hd__buf_1")
     lines.append("asense [sa_buffered] [sa_digital] sense_bridge")
-    lines.append(f".model control_bridge dac_bridge out_low=0 out_high={corner.vdd} t_rise=0 t_fall=0")
-    lines.append("acontrols [" + " ".join(f"d_{name}" for name in CONTROLS) + "] [" + " ".join(f"a_{name}" for name in CONTROLS) + "] control_bridge")
-    for name in CONTROLS:
-        cell = "sky130_fd_sc_hd__buf_2" if name in STRONG else "sky130_fd_sc_hd__buf_1"
-        lines.append(f"xbuffer_{name} a_{name} 0 0 vdd vdd ctl_{name} {cell}")
+    # Until the host drives them, the bridges put out the reset levels, so that the operating point is the reset state.
+    for level, names in ((0, [name for name in CONTROLS if name not in RESET_HIGH]), (corner.vdd, [name for name in CONTROLS if name in RESET_HIGH])):
+        model = f"control_bridge_{'high' if level else 'low'}"
+        lines.append(f".model {model} dac_bridge out_low=0 out_high={corner.vdd} out_undef={level} t_rise=0 t_fall=0")
+        lines.append(f"a{model} [" + " ".join(f"d_{name}" for name in names) + "] [" + " ".join(f"a_{name}" for name in names) + f"] {model}")
 
     # The clock runs at 20 MHz, and slower while the bypass is open, so that the settle and hold last long
     # enough for cells to flip on leakage without millions of fast cycles.
@@ -556,6 +636,9 @@ def macro_deck(corner, codes, slow, vvp, stop):
     lines += ["afine_shot a_byp_b 0 0 fine_window fine_shot", "afine fine_window fine_clock fine_oscillator",
               "afine_bridge [fine_clock] [fine_level] fine_bridge", "rfine fine_level 0 1meg"]
 
+    # At the hold's tolerances the deck's own operating point fails gmin and source stepping and falls back to a
+    # transient one, so it starts from the reset state solved at the default tolerances.
+    lines += state
     lines.append(".save v(x1.vsense) i(vdd)")
     lines += [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", f"tran 10n {stop:.15g} 0 {max_step(slow):.3g}",
               "wrdata macro.txt v(x1.vsense) i(vdd)", *draw_lines("x1.xarr"), ".endc", ".end"]
@@ -643,17 +726,28 @@ def characterise(corner, slow):
     levels = measures(text, [f"pu{column}" for column in range(COLUMNS)])
     bits = [int(levels[f"pu{column}"] > corner.vdd / 2) for column in range(COLUMNS)]
     probes = draws(text)
-    codes = staircase_codes()
     dwell = (SETTLE + hold_cycles()) * slow
-    _, samples, _ = staircase_samples(codes, dwell)
-    flipped = {}
+    flipped, tops = {}, {}
     for value in (0, 1):
+        name = f"retention{value}"
+        text, _ = run_ngspice(corner, name, retention_deck(corner, value, name))
+        if draws(text) != probes:
+            raise SimulationFailed("the characterisation decks drew different mismatch for the row")
+        tops[value] = staircase_top(corner, retention_levels(read_table(corner.folder / f"{name}.txt", "v-sweep"), value))
+        codes = staircase_codes(tops[value])
+        _, samples, _ = staircase_samples(codes, dwell)
         name = f"staircase{value}"
         text, _ = run_ngspice(corner, name, staircase_deck(corner, value, codes, dwell, name))
         if draws(text) != probes:
             raise SimulationFailed("the characterisation decks drew different mismatch for the row")
-        flipped[value] = flip_outcomes(read_table(corner.folder / f"{name}.txt"), [value] * COLUMNS, codes, samples, corner.vdd)
-    return Row(bits, flipped), probes
+        found = flip_outcomes(read_table(corner.folder / f"{name}.txt"), [value] * COLUMNS, codes, samples, corner.vdd)
+        if any(cell[code] for cell in found for code in codes[:2]):
+            raise SimulationFailed(f"a cell lost a {value} within two codes of the staircase's top, code {codes[0]}, "
+                                   "which its DC retention should have kept")
+        for cell in found:
+            cell.update({code: False for code in range(tops[value] + 1, CODES)})
+        flipped[value] = found
+    return Row(bits, flipped, tops), probes
 
 
 def grade(corner, codes, slow, row, probes):
@@ -668,7 +762,10 @@ def grade(corner, codes, slow, row, probes):
     link.symlink_to(host)
     # The oscillator of the deck and the dry run's clock differ by the bridges' delays, a few ns an edge.
     stop = expected.done * 1.01 + 10e-6
-    text, complaints = run_ngspice(corner, "macro", macro_deck(corner, codes, slow, link.name, stop))
+    _, reset_complaints = run_ngspice(corner, "reset", reset_deck(corner))
+    state = reset_state(corner.folder / "reset.ic")
+    text, complaints = run_ngspice(corner, "macro", macro_deck(corner, codes, slow, link.name, stop, state))
+    fallbacks = [name for name, log in (("reset", reset_complaints), ("macro", complaints)) if "Transient op started" in log]
     if draws(text) != probes:
         raise SimulationFailed("the macro deck drew other mismatch for the graded row than its characterisation")
     log = parse_host(text)
@@ -682,7 +779,7 @@ def grade(corner, codes, slow, row, probes):
     records, by_column = record_faults(log.records, codes, row)
     outcomes = outcome_faults(row, by_column, codes)
     count, largest = reversals(complaints)
-    return {"reads": reads, "records": records, "outcomes": outcomes, "errors": len(log.errors), "by_column": by_column,
+    return {"fallbacks": fallbacks, "reads": reads, "records": records, "outcomes": outcomes, "errors": len(log.errors), "by_column": by_column,
             "reversals": count, "largest_reversal": largest, **figures}
 
 
@@ -699,9 +796,11 @@ def main():
 
     print("characterised power-up bits: " + "".join(map(str, row.bits)))
     for value in (0, 1):
+        print(f"staircase of {value}s from code {row.tops[value]}, above which the DC sweep keeps every cell")
         print(f"characterised codes losing a {value}: " + " ".join(str(row.lose(value, column)) for column in range(COLUMNS)))
     print("graded records (column pu code unstable): " + " ".join(
         f"{column}:{record['pu']}/{record['code']}/{record['unstable']}" for column, record in sorted(result["by_column"].items())))
+    print("operating points: " + (", ".join(f"{name} deck fell back to a transient one" for name in result["fallbacks"]) or "converged"))
     faults = result["reads"] + result["records"] + result["outcomes"] + result["errors"]
     print(f"faults = {faults}")
     print(f"read_faults = {result['reads']}")

@@ -336,3 +336,46 @@ def test_a_cell_that_loses_a_value_only_in_a_band_is_graded_against_its_band():
     # flipped at 10 only makes it unstable; a record of code 10 claims a flip at 6 as well
     assert macro.outcome_faults(row, {0: record(0, unstable=1), 1: record(0)}, codes) == 0
     assert macro.outcome_faults(row, {0: record(10), 1: record(0)}, codes) == 1
+
+
+# retention bound of the staircases
+
+def retention_table(value, folds):
+    """A sweep from 1.8 V down in 0.1 V steps, each cell holding value down to its fold."""
+    sweep = [round(1.8 - 0.1 * index, 1) for index in range(19)]
+    table = {"v-sweep": sweep}
+    for column in range(macro.COLUMNS):
+        fold = folds[column] if column < len(folds) else 0.0
+        held = [varr > fold for varr in sweep]
+        table[f"v({macro.row_node('q', column)})"] = [(0.9 if keep == bool(value) else 0.1) for keep in held]
+        table[f"v({macro.row_node('qb', column)})"] = [(0.1 if keep == bool(value) else 0.9) for keep in held]
+    return table
+
+
+def test_retention_levels_find_each_fold():
+    levels = macro.retention_levels(retention_table(1, [0.25, 0.05]), 1)
+    assert levels[0] == pytest.approx(0.2)
+    assert levels[1] == pytest.approx(0.0)
+    assert macro.retention_levels(retention_table(0, [0.35]), 0)[0] == pytest.approx(0.3)
+
+
+def test_retention_sweep_must_start_holding_from_vdd():
+    table = retention_table(1, [0.25])
+    with pytest.raises(macro.SimulationFailed):
+        macro.retention_levels(table, 0)
+    table["v-sweep"] = table["v-sweep"][::-1]
+    with pytest.raises(macro.SimulationFailed):
+        macro.retention_levels(table, 1)
+
+
+def test_staircase_top_lies_above_the_highest_fold():
+    corner = macro.Corner("tt", 1.8, 27, 0.4, 1e-5, "", pathlib.Path("."), pathlib.Path("h"), pathlib.Path("n"))
+    assert macro.staircase_top(corner, [0.1, 0.13, 0.0]) == 21 + macro.RETENTION_MARGIN
+    assert macro.staircase_top(corner, [1.5]) == macro.CODES - 1
+
+
+def test_reset_state_drops_internal_nodes(tmp_path):
+    path = write(tmp_path, "* Intermediate Transient Solution\n.ic v(x1.a) = 1.8\n.ic v(x1.m1#dbody) = 0\n.ic v(b) = 0\n")
+    assert macro.reset_state(path) == [".ic v(x1.a) = 1.8", ".ic v(b) = 0"]
+    with pytest.raises(macro.SimulationFailed):
+        macro.reset_state(write(tmp_path, "* nothing\n"))

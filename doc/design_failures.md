@@ -90,6 +90,27 @@ characterisation. At codes 8 to 16 the written high node leaks to tens of mV dur
 is close to collapse and the VARR restore edge decides what it reads back. Scratch characterisations with 15
 and 500 ns restores gave 1 and 5 faults against the same records. No fix yet; the function row stays open.
 
+**Operating point of the macro deck.** At gmin=1e-16 the whole-macro deck's operating point failed direct
+Newton, gmin stepping and source stepping at ss, and ngspice fell back to a transient operating point, which
+took 64 to 113 s of CPU and can leave latches metastable. With initial conditions on the 512 storage nodes
+alone, direct Newton still failed and gmin stepping began (that run was stopped there). The same circuit in reset, with the control lines on sources at their reset levels, converges by
+gmin stepping in about 5 s at ngspice's default gmin (scratch runs at ss, both samples, 2026-12-25). The macro
+command now solves that reset deck first and starts the macro deck from its node voltages as initial
+conditions, and the control bridges put out the reset levels until the host drives them.
+
+**DC retention sweep at the hold's tolerances.** The sweep of VARR that bounds the characterisation's
+staircases failed to converge from point to point at abstol=1e-16 and reltol=1e-4. ngspice then solved those
+points afresh and landed cells on their other state at 1.35 to 1.45 V (ss, both samples). At the default
+abstol and reltol it follows each cell's state down to its fold. Only the highest fold is used, since a
+point solved afresh can only make a cell look weaker.
+
+**Accuracy as DC points.** A DC operating point at each code, in place of the transient staircase, did not
+converge over the codes at any corner tried (scratch runs at tt, sf and fs, 2026-12-25). The checkerboard
+cells fold anywhere from 60 to 400 mV, each point of a .dc sweep starts afresh under ngspice's hsa behaviour,
+and the loop with the DAC needed 65 to 250 Newton iterations a point with the Sparse solver (KLU failed).
+The best full sweep reached 39 of 54 codes at tt in 213 s. At code 63 of sf, sample 2, one DC point agreed
+with the transient within 1 uV. The transient staircase stays.
+
 ## Sequencer and its netlist
 
 **Supplies renamed on a long instance line.** On the current deck's sequencer instance, a node named like a

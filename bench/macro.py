@@ -322,8 +322,9 @@ def staircase_deck(corner, value, codes, dwell, name):
               *(f"r_write_b{column} write_b blb{column} 1k" for column in range(COLUMNS)),
               pwl("vforce", "force", varr), "rforce force varr 100"]
     lines += fine_source([(rise - RISE, rise + FINE_AFTER_RISE) for rise in rises])
+    # The table prints time to about 1e-8 s at a few hundred seconds, so the run goes on 1 us past the last sample.
     lines += [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
-              f"tran 10n {samples[-1] + 1e-9:.15g} 0 {max_step(dwell / (SETTLE + hold_cycles())):.3g}",
+              f"tran 10n {samples[-1] + 1e-6:.15g} 0 {max_step(dwell / (SETTLE + hold_cycles())):.3g}",
               f"wrdata {name}.txt " + " ".join(f"v({row_node('q', column)})" for column in range(COLUMNS)), *draw_lines("x1"),
               ".endc", ".end"]
     return "\n".join(lines) + "\n"

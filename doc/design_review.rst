@@ -4,7 +4,9 @@ Design review
 Each row is a failing case found in the plan or later, with its severity, the fix (or the reason for none) and
 the test or run that covers it. Bench names are those of ``signoff/nencell.toml``. The first nine rows come from
 the review of the plan before any design work. Rows 10 to 12 come from a second reading of the plan. Nothing in
-either review was simulated. The cases were worked by hand from the specification and the plan.
+either review was simulated. The cases were worked by hand from the specification and the plan. Rows 19 to 24
+come from the reviews of the first landing and of the work after it (nencell design review of the plan,
+sections Review of the first landing and Review of the stalled work, findings 10, 18, 20, 22, 23 and 24).
 
 .. list-table::
    :header-rows: 1
@@ -140,3 +142,51 @@ either review was simulated. The cases were worked by hand from the specificatio
        characterisation restores VARR through a copy of the bypass and the array's load, or the sequencer
        restores through the regulator before closing the bypass.
      - ``macro`` at ss (CI run of 2026-12-24, 1 fault in sample 2); signoff/pending
+   * - 19
+     - The default abstol (1 pA) lies far above the fA currents of a hold at -40 C, so a storage node drifts on
+       solver error. cell_mc at ss, sample 57, graded the weak value at 168.75 mV against a DC retention of
+       118 mV, which no DC-stable cell can give.
+     - Breaks grading at cold
+     - cell_mc's short-hold trials run at gmin=1e-16, abstol=1e-16 and reltol=1e-4, and the restore piece at
+       trtol=1 as well. The macro run's decks keep abstol and reltol at their defaults for now (row 21).
+     - ``cell_mc`` at every corner in CI. At ss, 20 samples, each trial's outcome at all 64 codes equalled that
+       of a reference run with abstol, reltol and every step halved (scratch runs, 2026-12-25); the DC figures
+       and the retention row did not change
+   * - 20
+     - CI took 72 to 82 minutes on 8 cores and about 430 CPU-minutes. The ten macro runs came last because
+       signoff starts runs in row order, and the accuracy bench's transient staircase costs 76 to 105 s a run.
+     - Risks every landing
+     - The locked limits list the macro rows first. The macro run is cut as in row 23. The accuracy bench is
+       not cut, because a DC point at each code did not converge (Design failures, Accuracy as DC points).
+     - CI's wall time and CPU in the note Bench times; open item bench_cpu
+   * - 21
+     - At -40 C a cell ends the 5 s hold a few mV from balance, and at the default reltol the restore resolves
+       it on solver noise. The characterisation's first staircase at ss, sample 1, moved for 13 of 16 cells with
+       bypass or abstol alone, and 8 cells were not monotonic in code.
+     - The function row at cold cannot be trusted, met or not
+     - Open for the macro run. With abstol=1e-16 and reltol=1e-4 in every deck of the macro run and the cuts
+       of row 23, ss gave 0 faults in both samples, but at 2,473 and 2,506 CPU-s a run (2,115 and 2,193 s with
+       ``bypass=1``) against the 1,500 allowed, so the macro run keeps ngspice's default abstol and reltol.
+     - ``macro`` at ss with the tolerances, both samples (``signoff sim``, 2026-12-25, note Bench times); open
+       items function and hold_tolerances
+   * - 22
+     - The macro deck's operating point fails gmin and source stepping, and the transient fallback takes about a
+       minute of CPU and can leave latches metastable.
+     - Costs a minute a run and leaves the start undefined
+     - The macro command first solves the macro in reset, with the control lines on sources at their reset
+       levels and ngspice's default tolerances, and starts the macro deck from its node voltages. The control
+       bridges put out the reset levels until the host drives them.
+     - ``macro``: its output line ``operating points`` reads ``converged`` when neither deck fell back
+   * - 23
+     - No macro run fitted its allowance of 25 CPU-minutes with the tolerances of a hold (37 to 45 CPU-minutes).
+     - Sets CI's wall time
+     - The characterisation's staircases start four codes above the highest fold of a DC sweep of VARR, in
+       place of code 63, and the macro deck starts from the reset state (row 22). ``bypass=1`` saved another 15%
+       at ss but changed two records at the default tolerances, so it is not used.
+     - Note Bench times (ss, both samples, before and after); open item bench_cpu
+   * - 24
+     - The CPU allowances did not add up to the budget once the parts still to come were counted.
+     - No later part could land within budget
+     - One budget of 400 CPU-minutes and 60 minutes on 8 cores, split into an allowance for each bench (macro
+       250, cell_mc 45, accuracy 10, settling 15, stability 6, read 1, and room for the model and the faults).
+     - Note Bench times, table of allowances and CI's figures against them; open item bench_cpu

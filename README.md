@@ -86,7 +86,7 @@ The project needs these tools on the machine:
 
 ## Commands
 
-Run the whole macro at typical, two mismatch samples, and print its records (about 23 CPU-minutes a sample):
+Run the whole macro at typical, two mismatch samples, and print its records (about 21 CPU-minutes a sample):
 
     make macro
 

@@ -29,7 +29,20 @@ the CI run: 1 fault (15 ns), 1 fault (50 ns, the control, as in CI) and 5 faults
 not remove the fault, and a slower one makes the characterisation disagree more, so the ramp stays at 50 ns.
 Figure: 1 fault in 10 runs, unchanged.
 
+**Attempt 3: the tolerances of a hold, and a cheaper macro run.** With abstol=1e-16 and reltol=1e-4 in every
+deck of the macro run and the tree as landed otherwise, ss gave 1 fault in each sample (nencell design review
+of the plan, Review of the stalled work, finding 20). With those tolerances and the cuts of the note Bench
+times (staircases bounded by a DC retention sweep, a start from the solved reset state), ss gave 0 faults in
+both samples, at 2,473 and 2,506 CPU-s a run against the 1,500 allowed (scratch `signoff sim`, 2026-12-25).
+The cuts landed with ngspice's default abstol and reltol, which fit the allowance. At those tolerances
+`signoff sim` at every corner, both samples (2026-12-25), gave 0 faults at tt, ss, ff and fs and 1 at sf
+(-40 C), sample 1: cell 6 flipped at code 36 in the macro and held a written 1 at codes 36 and 37 in its
+characterisation, which lost it at 38 to 43 and at scattered lower codes. 14 of that sample's 16 cells are
+not monotonic in code, which is the solver noise of finding 20. Figure: 1 fault in 10 runs.
+
 **Next.** The read-back of a cell whose written node has leaked close to VSS is set by the restore, not by
 its retention. Two ways remain: the characterisation drives VARR through a copy of the regulator's bypass
 and the array's load, so that its restore is the macro's; or the sequencer brings VARR back through the
 regulator (code ramp) before it closes the bypass, so that such a cell settles as at a power-up in both.
+Before either, the macro run needs the tolerances of a hold, or its characterisation is not monotonic in code
+at -40 C, and that needs a macro deck cheaper than 25 CPU-minutes at them.

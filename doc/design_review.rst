@@ -141,7 +141,8 @@ sections Review of the first landing and Review of the stalled work, findings 10
      - Open, two attempts recorded (Attempts at missed limits, section function). Candidate fixes: the
        characterisation restores VARR through a copy of the bypass and the array's load, or the sequencer
        restores through the regulator before closing the bypass.
-     - ``macro`` at ss (CI run of 2026-12-24, 1 fault in sample 2); signoff/pending
+     - ``macro`` at ss (CI run of 2026-12-24, 1 fault in sample 2; CI run of 2026-12-25, 0 faults in both
+       samples and 1 at sf, sample 1, at the default abstol and reltol); signoff/pending
    * - 19
      - The default abstol (1 pA) lies far above the fA currents of a hold at -40 C, so a storage node drifts on
        solver error. cell_mc at ss, sample 57, graded the weak value at 168.75 mV against a DC retention of

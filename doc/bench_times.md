@@ -1,30 +1,91 @@
 # Bench times
 
-CPU time of each bench at the typical corner, and the wall time of CI. Unless a line says otherwise, the
-figures come from CI on a clean clone on 2026-12-24 (`.ci/run`, 10:03 to 11:15 UTC), schematic netlists, one
-ngspice thread a run, eight runs at a time on this machine's 8 cores. ngspice's times are its "Total analysis
-time" (printed by `rusage time` at the end of each deck); the macro command prints its own and its
-simulations' CPU time as cpu_s.
+CI runs every bench at every corner of the locked limits, eight runs at a time on 8 cores, one ngspice thread a
+run. The budget is 400 CPU-minutes of simulation and 60 minutes of wall time, split into an allowance for each
+bench so that the parts not built yet (the extracted regulator, the model, the planted faults) still fit. A
+macro run may take at most 25 CPU-minutes and any other run 5, because signoff starts runs in row order and a
+long run left last sets the wall time.
 
-| bench | runs at tt | CPU time a run at tt | plan's budget a run | note |
+ngspice's times below are its "Total analysis time" (`rusage time` at the end of each deck). The macro command
+prints its own CPU time and that of its simulations as cpu_s. Every figure comes from schematic netlists.
+
+## Allowances and CI
+
+| bench | runs in CI | allowance, CPU-minutes in all | a run | before: CPU a run | after: CPU a run, mean (longest) at tt, ss, ff, sf, fs | after: CPU-minutes in all |
+|---|---|---|---|---|---|---|
+| macro | 10 (2 samples at 5 corners) | 250 | 25 min | 1,284 to 1,578 s | 1,152 (1,179), 1,276 (1,287), 1,192 (1,205), 1,451 (1,456), 1,332 (1,362) s | 213 |
+| cell_mc | 1,000 (200 samples at 5 corners) | 45 | 2.7 s | 2.2 s at tt | about 4.9 s (see below) | about 80 |
+| accuracy | 100 (20 samples at 5 corners) | 10 | 6 s | 76 to 105 s | 84 (97), 79 (94), 89 (97), 100 (118), 94 (107) s | 149 |
+| settling | 5 | 15 | 3 min | 93 s at tt | 109, 99, 105, 112, 115 s | 9 |
+| stability | 5 | 6 | 72 s | 37 s at tt | 46, 56, 34, 73, 32 s | 4 |
+| read | 2 (ss at -40 and 85 C) | 1 | 30 s | 18 and 23 s at tt | 29 and 32 s at ss | 1 |
+
+"After" is CI on a clean clone on 2026-12-25 (`.ci/run` with an empty HOME, 04:33 to 05:30 UTC, commit ee3679c),
+which printed "CI wall time: 3376 s" and the verdict SIGNOFF OPEN. Its simulations took about 457 CPU-minutes
+against the 400 of the budget, and its wall time (56 minutes) lies within the 60. The macro runs fit their
+allowance, and accuracy and cell_mc do not. cell_mc's DC sweeps print no analysis time, so its figure comes
+from `signoff sim signoff/nencell.toml cell_mc --corner ss` timed with /usr/bin/time at 2 and 6 samples on
+2026-12-25 (10.7 and 30.1 CPU-s, so about 4.9 s a run with its post-processing). CI spent 484 s of wall time
+on its 1,000 runs.
+
+"Before" is CI on a clean clone on 2026-12-24 (10:03 to 11:15 UTC), which took about 430 CPU-minutes and 4,300
+s of wall time, with the macro runs last. A second run that day (11:20 to 12:34 UTC) printed "CI wall time: 4441 s". Its macro runs
+took 1,518 and 1,524 s of CPU at tt with eight runs sharing the cores, against 1,372 and 1,376 s in the first.
+The cell_mc figure is ngspice's time for one sample rerun alone, and the read figures come from a scratch run
+at tt.
+
+The accuracy bench is over its allowance by about 15 times. Its transient staircase over codes 63 to 10 holds
+each code 2.5 us with steps of at most 50 ns. A DC point at each code, which the allowance assumes, did not
+converge (see Design failures, Accuracy as DC points), and `bypass=1` left a run at 80 s (sf, samples 1 and 2,
+scratch `signoff sim`, 2026-12-25), so the bench is unchanged and stays on the open item bench_cpu.
+
+## The macro run at ss
+
+Each line is a scratch `signoff sim signoff/nencell.toml macro --corner ss --samples 2 -j 2` on 2026-12-25,
+with six to eight runs sharing the machine's 8 cores.
+
+| tree | abstol, reltol | CPU a run, samples 1 and 2 | faults | graded codes |
 |---|---|---|---|---|
-| accuracy | 20 samples | 91 s mean, 105 s longest | 20 s | one transient staircase over every code, where the plan has DC points |
-| settling | 1 | 93 s | 2 min | eight steps from VDD, 20 us each |
-| stability | 1 | 37 s | 30 s | three codes, two loads, AC |
-| read | 2 (-40 and 85 C) | 18 s and 23 s | 30 s | scratch `signoff sim signoff/nencell.toml read --corner tt --samples 0`, 2026-12-24; the row itself runs at ss |
-| cell_mc | 200 samples | 2.2 s | 2 s | one sample rerun alone with CI's deck and initialisation, 2026-12-24 (DC sweeps, so the analysis time is not printed) |
-| macro | 2 samples | 1372 s and 1376 s (cpu_s) | 15 min | characterisation and the whole macro with the sequencer in co-simulation |
-| current | not run | - | 15 min | the gate netlist on kit transistors; outside CI (`make current`), hours of CPU and 10 GB |
+| as landed before (full staircases, transient operating point) | defaults | 1,589 and 1,617 s | 0 and 1 | 16, 12, 8 and 16, 12, 8 |
+| with the cuts below, as landed now | defaults | 1,335 and 1,331 s | 0 and 0 | 16, 12, 8 and 17, 13, 9 |
+| the cuts and `bypass=1` in the macro deck | defaults | 1,130 and 1,139 s | 0 and 0 | as above |
+| the cuts, tolerances of a hold | 1e-16, 1e-4 | 2,473 and 2,506 s | 0 and 0 | 16, 12, 8 and 16, 12, 8 |
+| the cuts, tolerances of a hold and `bypass=1` | 1e-16, 1e-4 | 2,115 and 2,193 s | 0 and 0 | as above |
 
-At the other corners a macro run took 1284 to 1578 s of CPU. The spec check of that CI run took 4285 s and the
-whole of CI about 4300 s of wall time (the run ended at the function row, so `.ci/run` did not print its own
-wall-time line). The plan's budget for the whole of CI (about 40 minutes on 8 cores) is not met while the macro runs ten times at two
-samples a corner; each corner's two runs of 21 to 26 CPU-minutes dominate.
+In sample 1 as landed before, the decks took 5 s (power-up), 165 and 166 s (staircases) and 1,252 s (macro deck,
+with the transient operating point). As landed now they take 4 s (power-up), 4 and 4 s (DC retention sweeps),
+81 and 66 s (staircases), 7 s (reset state) and 1,170 s (macro deck).
 
-Over budget, and open: accuracy (4.5 times), stability (a quarter), macro (1.5 times), current (not runnable in
-CI) and the whole of CI (1.8 times).
+The cuts are these:
 
-A second CI run on a clean clone on 2026-12-24 (11:20 to 12:34 UTC, the commit after the open items were
-updated) gave the same figures of every row, the verdict SIGNOFF OPEN, and printed "CI wall time: 4441 s";
-its spec check took 4430 s, and its macro runs at tt took 1518 and 1524 s of CPU (cpu_s) with eight runs
-sharing the cores.
+- The characterisation's staircases start four codes above the highest VARR at which a DC sweep of the row
+  loses a cell's value, at codes 23 to 26 at ss, in place of code 63. A code above that bound keeps every
+  cell at DC, so it counts as kept. The command fails if a cell flips within two codes of the top.
+- The macro deck starts from the reset state solved at ngspice's default tolerances, and its operating point
+  converges (the command prints `operating points: converged`). Before, it fell back to a transient one.
+
+`bypass=1` in the macro deck is not used. At the default abstol and reltol it changed outcomes: with it, cell 0
+of sample 1 never flipped where it flipped at code 8 without it, and cell 4 of sample 2 flipped at code 9
+against 13 without it. At abstol=1e-16 and reltol=1e-4 every record of both samples was the same with and
+without it. At the default tolerances the restore of a cell left near balance is decided by solver noise, so
+the old tree and the cut one already differ in the characterisation (sample 1, codes losing a 0: cell 0 at 8
+against 11, cell 3 at 9 against 6, cell 8 at 5 against never) and in three records, with the same fault count.
+At the tolerances of a hold, the bounded staircases gave sample 1 the codes losing a 0 that a full staircase
+gave (nencell design review of the plan, Review of the stalled work, finding 20) in 15 of 16 cells, and
+cell 6 one code higher (3 against 2).
+
+In CI on 2026-12-25 the landed macro run took 1,265 and 1,287 CPU-s at ss, with 0 faults, and every run's
+operating points converged.
+
+The tolerances of a hold cost a macro run at ss 2,115 to 2,506 CPU-s with every cut measured, against the
+1,500 allowed, so the macro run keeps ngspice's default abstol and reltol for now. That is the open item
+hold_tolerances.
+
+## cell_mc at ss
+
+The short-hold trials now run at gmin=1e-16, abstol=1e-16 and reltol=1e-4, and the restore piece at trtol=1.
+On 20 samples at ss (scratch `signoff sim ... cell_mc --corner ss --samples 20 -j 2`, 2026-12-25) the hold
+figures changed in 19 samples, and the DC retention voltages, the read SNM and the retention outcome did not
+change. Each trial's outcome at all 64 codes then equalled that of a reference with abstol, reltol and every
+step halved, where the old deck agreed in 13 of 40 trials. A run took 2 to 4% more CPU (3 repeats of old and
+new decks by hand with /usr/bin/time on a loaded machine, 3.50 against 3.63 s at ss, 3.22 against 3.19 s at tt).

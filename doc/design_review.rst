@@ -138,7 +138,7 @@ sections Review of the first landing and Review of the stalled work, findings 10
        not the macro's: cell 14 of sample 2 flipped at code 12 in the macro and from code 9 in the
        characterisation.
      - Fails the function row at ss; grades near the collapse depend on the restore edge
-     - Open, two attempts recorded (Attempts at missed limits, section function). Candidate fixes: the
+     - Open, three attempts recorded (Attempts at missed limits, section function). Candidate fixes: the
        characterisation restores VARR through a copy of the bypass and the array's load, or the sequencer
        restores through the regulator before closing the bypass.
      - ``macro`` at ss (CI run of 2026-12-24, 1 fault in sample 2; CI run of 2026-12-25, 0 faults in both

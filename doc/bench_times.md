@@ -81,6 +81,21 @@ The tolerances of a hold cost a macro run at ss 2,115 to 2,506 CPU-s with every 
 1,500 allowed, so the macro run keeps ngspice's default abstol and reltol for now. That is the open item
 hold_tolerances.
 
+Levers measured on the macro deck's first 7 us (reset and checkerboard) at ss, samples 1 and 2, with
+abstol=1e-16, reltol=1e-4, `bypass=1` and the start from the reset state (scratch `signoff sim`, 2026-12-25):
+
+| change | CPU, samples 1 and 2 | time points | reads |
+|---|---|---|---|
+| none | 436 and 452 s | 10,038 and 10,638 | the 16 written bits |
+| control bridges with 100 ps edges in place of 1 ps | 409 and 477 s | 9,697 and 10,277 | the same |
+| `set xtrtol=7` (ngspice's trtol, which it lowers to 1 in a deck with XSPICE devices) | 240 and 278 s | 5,071 and 5,296 | the same |
+| `method=gear` | 532 s (sample 1) | 12,958 | the same |
+
+In the fast-clock phases most time points fall within about 1.5 ns of each clock edge, at steps below 0.1 ns.
+trtol=1 thus doubles the deck's points. It is not raised, because it is the stricter setting, and cell_mc's
+restore needed trtol=1 before its outcomes stopped depending on the solver (below), so the characterisation's
+staircases, which run at ngspice's default trtol of 7, may need it too.
+
 ## cell_mc at ss
 
 The short-hold trials now run at gmin=1e-16, abstol=1e-16 and reltol=1e-4, and the restore piece at trtol=1.

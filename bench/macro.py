@@ -279,6 +279,18 @@ def staircase_top(corner, levels):
     return min(CODES - 1, math.ceil(max(levels) / corner.lsb) + RETENTION_MARGIN)
 
 
+def above_the_top(found, value, codes):
+    """Outcomes of a staircase that starts below code 63, with every code above its top counted as kept. A cell
+    that flips within two codes of the top breaks the bound, so the run fails."""
+    top = codes[0]
+    if top < CODES - 1 and any(cell[code] for cell in found for code in codes[:2]):
+        raise SimulationFailed(f"a cell lost a {value} within two codes of the staircase's top, code {top}, "
+                               "which its DC retention should have kept")
+    for cell in found:
+        cell.update({code: False for code in range(top + 1, CODES)})
+    return found
+
+
 # A step of the staircase writes the row at VDD through its bitlines, as the write driver does, then opens it to
 # the code as the sequencer does: clamps on, VARR down, settle and hold, VARR back, read. Times after the step's
 # start.
@@ -589,8 +601,8 @@ def macro_head(corner, options=OPTIONS):
 
 
 def reset_deck(corner):
-    """The macro in reset with the control lines held by sources, solved at ngspice's default tolerances. Its node
-    voltages start the macro deck."""
+    """The macro in reset with the control lines held by sources, solved at ngspice's default gmin and tolerances.
+    Its node voltages start the macro deck."""
     lines = macro_head(corner, ".option klu")
     lines += [f"v_{name} a_{name} 0 {corner.vdd if name in RESET_HIGH else 0}" for name in CONTROLS]
     lines += [".control", "set num_threads=1", "op", "wrnodev reset.ic", ".endc", ".end"]
@@ -637,8 +649,8 @@ def macro_deck(corner, codes, slow, vvp, stop, state=()):
     lines += ["afine_shot a_byp_b 0 0 fine_window fine_shot", "afine fine_window fine_clock fine_oscillator",
               "afine_bridge [fine_clock] [fine_level] fine_bridge", "rfine fine_level 0 1meg"]
 
-    # At the hold's tolerances the deck's own operating point fails gmin and source stepping and falls back to a
-    # transient one, so it starts from the reset state solved at the default tolerances.
+    # At gmin=1e-16 the deck's own operating point fails gmin and source stepping and falls back to a transient
+    # one, so it starts from the reset state solved at the default gmin.
     lines += state
     lines.append(".save v(x1.vsense) i(vdd)")
     lines += [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", f"tran 10n {stop:.15g} 0 {max_step(slow):.3g}",
@@ -742,12 +754,7 @@ def characterise(corner, slow):
         if draws(text) != probes:
             raise SimulationFailed("the characterisation decks drew different mismatch for the row")
         found = flip_outcomes(read_table(corner.folder / f"{name}.txt"), [value] * COLUMNS, codes, samples, corner.vdd)
-        if any(cell[code] for cell in found for code in codes[:2]):
-            raise SimulationFailed(f"a cell lost a {value} within two codes of the staircase's top, code {codes[0]}, "
-                                   "which its DC retention should have kept")
-        for cell in found:
-            cell.update({code: False for code in range(tops[value] + 1, CODES)})
-        flipped[value] = found
+        flipped[value] = above_the_top(found, value, codes)
     return Row(bits, flipped, tops), probes
 
 

@@ -379,3 +379,21 @@ def test_reset_state_drops_internal_nodes(tmp_path):
     assert macro.reset_state(path) == [".ic v(x1.a) = 1.8", ".ic v(b) = 0"]
     with pytest.raises(macro.SimulationFailed):
         macro.reset_state(write(tmp_path, "* nothing\n"))
+
+
+def test_codes_above_the_top_count_as_kept():
+    codes = macro.staircase_codes(20)
+    found = macro.above_the_top([{code: code <= 5 for code in codes}], 0, codes)
+    assert not found[0][63] and not found[0][21] and found[0][5]
+
+
+def test_a_flip_next_to_the_top_breaks_the_bound():
+    codes = macro.staircase_codes(20)
+    with pytest.raises(macro.SimulationFailed):
+        macro.above_the_top([{code: code <= 19 for code in codes}], 1, codes)
+
+
+def test_a_full_staircase_needs_no_bound():
+    codes = macro.staircase_codes()
+    found = macro.above_the_top([{code: True for code in codes}], 1, codes)
+    assert found[0][63]

@@ -104,6 +104,11 @@ points afresh and landed cells on their other state at 1.35 to 1.45 V (ss, both 
 abstol and reltol it follows each cell's state down to its fold. Only the highest fold is used, since a
 point solved afresh can only make a cell look weaker.
 
+**Staircase end lost to rounding.** With the staircases bounded, the one at sf, -40 C ends after 54 codes at
+about 270 s. The deck stopped 1 ns after its last sample, and the table prints time to about 1e-8 s there, so
+the last sample lay past the table's end and both sf runs failed (scratch `signoff sim`, 2026-12-25). The
+staircase decks now run 1 us past their last sample.
+
 **Accuracy as DC points.** A DC operating point at each code, in place of the transient staircase, did not
 converge over the codes at any corner tried (scratch runs at tt, sf and fs, 2026-12-25). The checkerboard
 cells fold anywhere from 60 to 400 mV, each point of a .dc sweep starts afresh under ngspice's hsa behaviour,

@@ -5,7 +5,11 @@ import os
 import pathlib
 import sys
 
-import numpy as np
+# One run a core: numpy's BLAS would otherwise start a thread a core at import, which costs more CPU than the
+# whole reading of the sweeps.
+os.environ.setdefault("OPENBLAS_NUM_THREADS", "1")
+
+import numpy as np  # noqa: E402
 
 COLUMNS = 4
 MIN_ROWS = 10

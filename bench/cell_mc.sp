@@ -100,7 +100,7 @@ unset appendwrite
 * The trials run at far tighter tolerances than the sweeps, because the storage nodes leak a few fA
 * at -40 C and the restore resolves a cell left a few mV from balance. The sweeps keep the default abstol and reltol,
 * since at these values they run slower and a hold sweep can settle on a false point. Note that reset
-* drops any option set here, so each piece sets them again.
+* drops any option and save set here, so each piece sets them again.
 * the first piece already holds 1.4 us of the settle
 let at_code = $dwell - 1.4e-6
 set at_code = "$&at_code"
@@ -131,6 +131,7 @@ while value lt 2
     alterparam level_b = $code_level
     alterparam t_ramp = 0.6u
     reset
+    save v(q) v(qb)
     option gmin=1e-16 abstol=1e-16 reltol=1e-4
     tran 2n 2u 0 2n
     let last = length(v(q)) - 1
@@ -146,6 +147,7 @@ while value lt 2
     alterparam qb_start = $qb_now
     alterparam level_a = $code_level
     reset
+    save v(q) v(qb)
     option gmin=1e-16 abstol=1e-16 reltol=1e-4
     tran $at_step $at_code 0 $at_step
     let last = length(v(q)) - 1
@@ -162,6 +164,7 @@ while value lt 2
     alterparam t_ramp = 0.05u
     alterparam t_edge = 0.5u
     reset
+    save v(q) v(qb)
     * At the default trtol a cell near balance still settles either way by solver error.
     option gmin=1e-16 abstol=1e-16 reltol=1e-4 trtol=1
     tran 2n 1u 0 2n

@@ -18,6 +18,10 @@ class SimulationFailed(Exception):
     pass
 
 
+class BoundBroken(SimulationFailed):
+    """A bounded staircase found a cell losing its value next to the top, where its DC retention should have kept it."""
+
+
 # The graded row is row 0, whose cells are the first devices of the analog top. A characterisation deck that
 # starts with the same 16 cells then draws the same mismatch for them while simulating only the row.
 ROW = 0
@@ -134,9 +138,13 @@ def row_node(kind, column):
 # A flip in the hold runs on leakage of a few fA (-40 C) to pA (27 C) into about 2 fF. ngspice's default gmin of
 # 1 pS on every junction would discharge the nodes faster than that, so it is lowered, as in the cell benches.
 # A hold also needs abstol=1e-16 and reltol=1e-4, or the restore of a cell left a few mV from balance is decided
-# by solver noise. The macro run does not set them yet: with them its ss run costs about 36 CPU-minutes against
-# the 25 it is allowed (Bench times).
-OPTIONS = ".option klu gmin=1e-16"
+# by solver noise. Every deck that holds and restores the row sets them.
+OPTIONS = ".option klu gmin=1e-16 abstol=1e-16 reltol=1e-4"
+
+# The macro deck also skips the evaluation of a device whose voltages moved less than the tolerances (bypass). At
+# these tolerances every record of both ss samples was the same with and without it, and it saves about a sixth
+# of the run (Bench times). At ngspice's default tolerances it changed records, so it goes only with these.
+MACRO_OPTIONS = OPTIONS + " bypass=1"
 
 # Steps of at most 1 ns where a cell may be left near its metastable point (the power-up ramp, and VARR coming
 # back to VDD). Larger steps let ngspice's integration hold a cell there, which no real cell does.
@@ -284,8 +292,8 @@ def above_the_top(found, value, codes):
     that flips within two codes of the top breaks the bound, so the run fails."""
     top = codes[0]
     if top < CODES - 1 and any(cell[code] for cell in found for code in codes[:2]):
-        raise SimulationFailed(f"a cell lost a {value} within two codes of the staircase's top, code {top}, "
-                               "which its DC retention should have kept")
+        raise BoundBroken(f"a cell lost a {value} within two codes of the staircase's top, code {top}, "
+                          "which its DC retention should have kept")
     for cell in found:
         cell.update({code: False for code in range(top + 1, CODES)})
     return found
@@ -588,7 +596,7 @@ STRONG = {"pre_b", "clamp"}
 RESET_HIGH = {"pre_b", "park"}
 
 
-def macro_head(corner, options=OPTIONS):
+def macro_head(corner, options=MACRO_OPTIONS):
     lines = ["nencell macro: whole macro with the sequencer in co-simulation", f'.include "{corner.header}"', f'.include "{corner.netlist}"',
              *(f'.include "{ROOT / "cells" / "top" / name}.spice"' for name in ("array", "column", "analog")), options]
     lines.append("x1 vdd 0 vref ibias varr " + " ".join(f"ctl_{name}" for name in CONTROLS) + " sa_q analog")
@@ -711,8 +719,12 @@ def run_ngspice(corner, name, text):
     deck = corner.folder / f"{name}.sp"
     log, errors = corner.folder / f"{name}.log", corner.folder / f"{name}.err"
     deck.write_text(text)
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
     with open(log, "w") as out, open(errors, "w") as err:
         done = subprocess.run(["ngspice", "-b", deck.name], cwd=corner.folder, stdout=out, stderr=err)
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    used = after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime
+    print(f"deck {name}: {used:.1f} s of CPU", flush=True)
     output, complaints = log.read_text(errors="replace"), errors.read_text(errors="replace")
     bad = [line for line in (output + "\n" + complaints).split("\n")
            if re.search(r"^\s*(Error|ERROR|Fatal)\b|Timestep too small|simulation\(s\) aborted", line) and not REVERSAL.match(line)]
@@ -747,15 +759,25 @@ def characterise(corner, slow):
         if draws(text) != probes:
             raise SimulationFailed("the characterisation decks drew different mismatch for the row")
         tops[value] = staircase_top(corner, retention_levels(read_table(corner.folder / f"{name}.txt", "v-sweep"), value))
-        codes = staircase_codes(tops[value])
-        _, samples, _ = staircase_samples(codes, dwell)
-        name = f"staircase{value}"
-        text, _ = run_ngspice(corner, name, staircase_deck(corner, value, codes, dwell, name))
-        if draws(text) != probes:
-            raise SimulationFailed("the characterisation decks drew different mismatch for the row")
-        found = flip_outcomes(read_table(corner.folder / f"{name}.txt"), [value] * COLUMNS, codes, samples, corner.vdd)
-        flipped[value] = above_the_top(found, value, codes)
+        try:
+            flipped[value] = staircase(corner, value, tops[value], dwell, probes, f"staircase{value}")
+        except BoundBroken as broken:
+            # The DC sweep is only an estimate (it solves each point afresh), so where the bounded staircase breaks
+            # its bound, the characterisation falls back to the full one from code 63.
+            print(f"staircase of {value}s from code {tops[value]}: {broken}; run again from code {CODES - 1}")
+            tops[value] = CODES - 1
+            flipped[value] = staircase(corner, value, tops[value], dwell, probes, f"staircase{value}_full")
     return Row(bits, flipped, tops), probes
+
+
+def staircase(corner, value, top, dwell, probes, name):
+    codes = staircase_codes(top)
+    _, samples, _ = staircase_samples(codes, dwell)
+    text, _ = run_ngspice(corner, name, staircase_deck(corner, value, codes, dwell, name))
+    if draws(text) != probes:
+        raise SimulationFailed("the characterisation decks drew different mismatch for the row")
+    found = flip_outcomes(read_table(corner.folder / f"{name}.txt"), [value] * COLUMNS, codes, samples, corner.vdd)
+    return above_the_top(found, value, codes)
 
 
 def grade(corner, codes, slow, row, probes):
@@ -804,7 +826,7 @@ def main():
 
     print("characterised power-up bits: " + "".join(map(str, row.bits)))
     for value in (0, 1):
-        print(f"staircase of {value}s from code {row.tops[value]}, above which the DC sweep keeps every cell")
+        print(f"staircase of {value}s from code {row.tops[value]}" + (", above which the DC sweep keeps every cell" if row.tops[value] < CODES - 1 else ""))
         print(f"characterised codes losing a {value}: " + " ".join(str(row.lose(value, column)) for column in range(COLUMNS)))
     print("graded records (column pu code unstable): " + " ".join(
         f"{column}:{record['pu']}/{record['code']}/{record['unstable']}" for column, record in sorted(result["by_column"].items())))

@@ -397,3 +397,24 @@ def test_a_full_staircase_needs_no_bound():
     codes = macro.staircase_codes()
     found = macro.above_the_top([{code: True for code in codes}], 1, codes)
     assert found[0][63]
+
+
+def test_a_broken_bound_falls_back_to_the_full_staircase(monkeypatch, tmp_path):
+    corner = macro.Corner("tt", 1.8, 27.0, 0.4, 10e-6, "", tmp_path, tmp_path / "header.spice", tmp_path / "cells.spice")
+    monkeypatch.setattr(macro, "run_ngspice", lambda corner, name, text: ("", ""))
+    monkeypatch.setattr(macro, "measures", lambda text, names: {name: 1.8 for name in names})
+    monkeypatch.setattr(macro, "draws", lambda text: "probes")
+    monkeypatch.setattr(macro, "read_table", lambda path, scale="time": {})
+    monkeypatch.setattr(macro, "retention_levels", lambda table, value: [0.1] * macro.COLUMNS)
+    names = []
+
+    def staircase(corner, value, top, dwell, probes, name):
+        names.append((name, top))
+        if top < macro.CODES - 1 and value == 1:
+            raise macro.BoundBroken("a cell lost a 1 next to the top")
+        return [{code: False for code in range(macro.CODES)} for _ in range(macro.COLUMNS)]
+
+    monkeypatch.setattr(macro, "staircase", staircase)
+    row, _ = macro.characterise(corner, 1e-6)
+    assert names == [("staircase0", 20), ("staircase1", 20), ("staircase1_full", 63)]
+    assert row.tops == {0: 20, 1: 63}

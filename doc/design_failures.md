@@ -104,6 +104,16 @@ points afresh and landed cells on their other state at 1.35 to 1.45 V (ss, both 
 abstol and reltol it follows each cell's state down to its fold. Only the highest fold is used, since a
 point solved afresh can only make a cell look weaker.
 
+**Bounded staircase broken at sf (fallback).** At the tolerances of a hold, the macro run at sf, -40 C, sample 2
+failed its own bound: the staircase of 0s from code 50 (four above the DC sweep's highest fold, 45.2 codes)
+found cell 15 losing its 0 at code 50 while it kept it at 45 to 49 (scratch `signoff sim`, 2026-12-25). The
+same deck rerun by hand from code 52 lost it at 50 again and moved cell 13's highest loss from 13 to 17; from
+code 63 cell 15 lost its 0 from 45 down, cell 3 from 47 (kept at 46) and cell 13 from 13. So at -40 C the
+characterisation's outcome near a cell's limit still depends on the steps that came before, by up to four
+codes, even at abstol=1e-16 and reltol=1e-4 (open, with the function row). A DC sweep at those tolerances
+is no better an estimate (above). The characterisation now runs the full staircase from code 63 wherever a
+bounded one breaks its bound, and says so in the run's output.
+
 **Staircase end lost to rounding.** With the staircases bounded, the one at sf, -40 C ends after 54 codes at
 about 270 s. The deck stopped 1 ns after its last sample, and the table prints time to about 1e-8 s there, so
 the last sample lay past the table's end and both sf runs failed (scratch `signoff sim`, 2026-12-25). The

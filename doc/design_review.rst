@@ -149,7 +149,7 @@ sections Review of the first landing and Review of the stalled work, findings 10
        118 mV, which no DC-stable cell can give.
      - Breaks grading at cold
      - cell_mc's short-hold trials run at gmin=1e-16, abstol=1e-16 and reltol=1e-4, and the restore piece at
-       trtol=1 as well. The macro run's decks keep abstol and reltol at their defaults for now (row 21).
+       trtol=1 as well. The macro run's power-up deck, staircases and macro deck run at them too (row 21).
      - ``cell_mc`` at every corner in CI. At ss, 20 samples, each trial's outcome at all 64 codes equalled that
        of a reference run with abstol, reltol and every step halved (scratch runs, 2026-12-25); the DC figures
        and the retention row did not change
@@ -165,11 +165,11 @@ sections Review of the first landing and Review of the stalled work, findings 10
        it on solver noise. The characterisation's first staircase at ss, sample 1, moved for 13 of 16 cells with
        bypass or abstol alone, and 8 cells were not monotonic in code.
      - The function row at cold cannot be trusted, met or not
-     - Open for the macro run. With abstol=1e-16 and reltol=1e-4 in every deck of the macro run and the cuts
-       of row 23, ss gave 0 faults in both samples, but at 2,473 and 2,506 CPU-s a run (2,115 and 2,193 s with
-       ``bypass=1``) against the 1,500 allowed, so the macro run keeps ngspice's default abstol and reltol.
-     - ``macro`` at ss with the tolerances, both samples (``signoff sim``, 2026-12-25, note Bench times); open
-       items function and hold_tolerances
+     - Every deck of the macro run that holds and restores the row runs at abstol=1e-16 and reltol=1e-4, the
+       macro deck with ``bypass=1`` as well, which left every record of both ss samples equal. Scratch runs gave
+       ss 0 faults in both samples and sf 0 and 1. At sf the characterisation still moves by up to four codes
+       with the code its staircase starts from (row 25), so the function row stays open.
+     - ``macro`` at every corner in CI (note Bench times); open items function and bench_cpu
    * - 22
      - The macro deck's operating point fails gmin and source stepping, and the transient fallback takes about a
        minute of CPU and can leave latches metastable.
@@ -182,8 +182,9 @@ sections Review of the first landing and Review of the stalled work, findings 10
      - No macro run fitted its allowance of 25 CPU-minutes with the tolerances of a hold (37 to 45 CPU-minutes).
      - Sets CI's wall time
      - The characterisation's staircases start four codes above the highest fold of a DC sweep of VARR, in
-       place of code 63, and the macro deck starts from the reset state (row 22). ``bypass=1`` saved another 15%
-       at ss but changed two records at the default tolerances, so it is not used.
+       place of code 63, and the macro deck starts from the reset state (row 22). ``bypass=1`` changed two
+       records at the default tolerances, and none at the tolerances of a hold, so the macro deck uses it only
+       with those. A run still takes 27 to 42 CPU-minutes at ss and sf (scratch runs, 2026-12-25).
      - Note Bench times (ss, both samples, before and after); open item bench_cpu
    * - 24
      - The CPU allowances did not add up to the budget once the parts still to come were counted.
@@ -191,3 +192,12 @@ sections Review of the first landing and Review of the stalled work, findings 10
      - One budget of 400 CPU-minutes and 60 minutes on 8 cores, split into an allowance for each bench (macro
        250, cell_mc 45, accuracy 10, settling 15, stability 6, read 1, and room for the model and the faults).
      - Note Bench times, table of allowances and CI's figures against them; open item bench_cpu
+   * - 25
+     - At the tolerances of a hold, a bounded staircase at sf, sample 2, found cell 15 losing its 0 at its top
+       code 50 while it kept it at 45 to 49; run by hand from 52 and from 63 the same deck gave other codes for
+       cells 3, 13 and 15, by up to four codes.
+     - Failed a macro run at sf; the reference at -40 C depends on the steps before a code
+     - Where a bounded staircase breaks its bound, the characterisation runs the full staircase from code 63
+       and says so in its output. The dependence on earlier steps stays open with the function row.
+     - ``macro`` at sf (``signoff sim``, 2026-12-25, Design failures, Bounded staircase broken at sf); unit test
+       ``test_a_broken_bound_falls_back_to_the_full_staircase``; open item function

@@ -44,5 +44,52 @@ not monotonic in code, which is the solver noise of finding 20. Figure: 1 fault 
 its retention. Two ways remain: the characterisation drives VARR through a copy of the regulator's bypass
 and the array's load, so that its restore is the macro's; or the sequencer brings VARR back through the
 regulator (code ramp) before it closes the bypass, so that such a cell settles as at a power-up in both.
-Before either, the macro run needs the tolerances of a hold, or its characterisation is not monotonic in code
-at -40 C, and that needs a macro deck cheaper than 25 CPU-minutes at them.
+The macro run now has the tolerances of a hold (abstol=1e-16, reltol=1e-4 in every deck that holds and
+restores the row). At them the characterisation at sf, sample 2, still moved by up to four codes with the code
+its staircase started from (Design failures, Bounded staircase broken at sf), so the reference itself is the
+next thing to mend.
+
+## CPU allowances (the plan's Benches and rows)
+
+Not rows of the specification but allowances of the plan: a macro run 25 CPU-minutes, accuracy 6 s a run,
+cell_mc 2.7 s a run, CI 400 CPU-minutes and 60 minutes on 8 cores. The open item bench_cpu carries them.
+
+**Macro, attempt 1: cut the characterisation and the start (landed).** Staircases from four codes above the
+highest fold of a DC retention sweep, and a start from the solved reset state. At the default tolerances ss
+went from 1,589 and 1,617 CPU-s to 1,335 and 1,331 (scratch `signoff sim`, both samples, 2026-12-25).
+
+**Macro, attempt 2: the tolerances of a hold with `bypass=1` in the macro deck (landed).** At ss, 2,473 and
+2,506 CPU-s without bypass and 2,115 and 2,193 with it, every record equal. At sf, 1,619 and 2,532 CPU-s
+(scratch runs of 2026-12-25; sample 2 ran its full staircase again, 207 s); the same sf deck rerun later gave
+the same waveform point for point at 1,992 s against about 1,260 s the first time, so CPU figures on this
+machine move by up to 60% with its load.
+
+**Macro, attempt 3: levers on the macro deck's first 7 us (measured, not adopted).** At ss with the
+tolerances and bypass (436 and 452 CPU-s): control bridges with 100 ps edges 409 and 477 s; gear 532 s;
+`set xtrtol=7` 240 and 278 s. The last halves the cost but puts back ngspice's analog trtol of 7 in place of
+the 1 it uses with XSPICE, which loosens the restore that cell_mc needed at trtol=1, so it is not used. In the
+deck's first 7 us at ss, sample 2, 82% of the time points lie within 2 ns after a clock edge and 85% of the
+steps are under 100 ps (from the run's written waveform): the cost is the circuit's own switching at these
+tolerances. A tolerance cannot change inside one transient either: `option reltol`
+between `stop` and `resume` left a test deck's step count unchanged.
+
+**Accuracy, attempt 1: a DC sweep over the codes (2026-12-25, earlier session).** Did not converge (Design
+failures, Accuracy as DC points): under `ngbehavior=hsa` ngspice solves each point of a .dc sweep from a cold
+start, and the checkerboard cells fold.
+
+**Accuracy, attempt 2: `bypass=1` on the transient.** 80 s a run at sf (earlier session); on the first 19.5 us
+at sf, sample 11, 12.7 s against 9.9 s without it, with VARR at code 60 moved by 5.5 uV (hand runs,
+2026-12-25). Not used.
+
+**Accuracy, attempt 3: DC points with nodesets and tighter tolerances (hand runs at sf, sample 11,
+2026-12-25).** The regulator and DAC alone converge in about 22 iterations a code from nodesets; with the
+array a point needs 250 to 1,200 iterations or falls back to gmin stepping, and full 54-code sweeps took 6.5
+and 8.7 minutes. Where a point converged, it agreed with the transient within 12 uV only at reltol=1e-5.
+Nodesets on the 841 storage and loop nodes make an iteration about 40 times dearer, and parsing the deck alone
+takes 5 to 6.6 s, so 6 s a run is out of reach for this deck; a failed DC point also falls back to a
+transient operating point rather than stopping. Figure: 79 to 100 s a run (CI of 2026-12-25).
+
+**cell_mc, attempt 1: only what is read (landed).** The trials save q and qb after each `reset`, which drops
+the save list, and the post-processing reads the sweeps with numpy's BLAS on one thread (it started a thread a
+core at import). Python went from 0.81 to 0.29 CPU-s on CI's folder of ss, sample 1, with the same output (hand run,
+2026-12-25). The ngspice part has not yet been timed alone after the change.

@@ -77,9 +77,29 @@ cell 6 one code higher (3 against 2).
 In CI on 2026-12-25 the landed macro run took 1,265 and 1,287 CPU-s at ss, with 0 faults, and every run's
 operating points converged.
 
-The tolerances of a hold cost a macro run at ss 2,115 to 2,506 CPU-s with every cut measured, against the
-1,500 allowed, so the macro run keeps ngspice's default abstol and reltol for now. That is the open item
-hold_tolerances.
+The macro run now runs at the tolerances of a hold, abstol=1e-16 and reltol=1e-4 in the power-up deck, the
+staircases and the macro deck, with `bypass=1` in the macro deck alone (the last line of the table). The DC
+retention sweeps keep the default abstol and reltol (Design failures, DC retention sweep at the hold's
+tolerances), and so does the reset state, which only starts the macro deck. That costs a run at ss 2,115
+and 2,193 CPU-s against the 1,500 allowed: the open item bench_cpu.
+
+## The macro run at sf
+
+Scratch `signoff sim signoff/nencell.toml macro --corner sf --samples 2 -j 2` on 2026-12-25 at the
+tolerances of a hold with `bypass=1`, on the tree as landed (each deck's CPU is printed by the command):
+
+| run | power-up, retention, staircases, reset | macro deck | CPU a run | faults |
+|---|---|---|---|---|
+| first, sample 1 (6 runs on the machine) | 4, 4 and 3, about 150 and 141 s (wall), 9 s | about 1,260 s (wall) | 1,619.5 s | 0 |
+| first, sample 2 | staircase of 0s broke its bound (Design failures) | | failed | |
+| again, sample 1 (2 runs on the machine) | 3.5, 3.6 and 3.4, 176.3 and 167.2, 11.4 s | 1,991.5 s | 2,359.1 s | 0 |
+| again, sample 2 | 3.7, 3.1 and 4.0, 173.3 then 206.6 (full) and 139.5, 8.6 s | 1,989.8 s | 2,532.1 s | 1 |
+
+The first and second runs of sample 1 wrote the same waveform, point for point (54,635 time points), yet
+its macro deck took about 1,260 s of CPU the first time and 1,992 s the second. CPU figures on this machine
+thus move by up to 60% with what else runs on it; the runs of one table were made together. At sf the
+bounded staircases start at code 48 to 50, so they save only about 35 s each against a full one.
+The time-out of a macro run is 90 minutes, since at these tolerances a run took up to 42 CPU-minutes.
 
 Levers measured on the macro deck's first 7 us (reset and checkerboard) at ss, samples 1 and 2, with
 abstol=1e-16, reltol=1e-4, `bypass=1` and the start from the reset state (scratch `signoff sim`, 2026-12-25):
@@ -94,7 +114,9 @@ abstol=1e-16, reltol=1e-4, `bypass=1` and the start from the reset state (scratc
 In the fast-clock phases most time points fall within about 1.5 ns of each clock edge, at steps below 0.1 ns.
 trtol=1 thus doubles the deck's points. It is not raised, because it is the stricter setting, and cell_mc's
 restore needed trtol=1 before its outcomes stopped depending on the solver (below), so the characterisation's
-staircases, which run at ngspice's default trtol of 7, may need it too.
+staircases, which run at ngspice's default trtol of 7, may need it too. A tolerance cannot be changed inside
+one transient: `option reltol=1e-6` between `stop` and `resume` left the step count of a test deck unchanged
+(hand run, 2026-12-25), so the fast phases cannot run at looser tolerances than the holds.
 
 ## cell_mc at ss
 

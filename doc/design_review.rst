@@ -142,7 +142,8 @@ sections Review of the first landing and Review of the stalled work, findings 10
        characterisation restores VARR through a copy of the bypass and the array's load, or the sequencer
        restores through the regulator before closing the bypass.
      - ``macro`` at ss (CI run of 2026-12-24, 1 fault in sample 2; CI run of 2026-12-25, 0 faults in both
-       samples and 1 at sf, sample 1, at the default abstol and reltol); signoff/pending
+       samples and 1 at sf, sample 1, at the default abstol and reltol; CI run of 2026-12-25 at 09:18 UTC, at
+       the tolerances of a hold, 0 at ss and 1 at sf, sample 2); signoff/pending
    * - 19
      - The default abstol (1 pA) lies far above the fA currents of a hold at -40 C, so a storage node drifts on
        solver error. cell_mc at ss, sample 57, graded the weak value at 168.75 mV against a DC retention of
@@ -166,8 +167,8 @@ sections Review of the first landing and Review of the stalled work, findings 10
        bypass or abstol alone, and 8 cells were not monotonic in code.
      - The function row at cold cannot be trusted, met or not
      - Every deck of the macro run that holds and restores the row runs at abstol=1e-16 and reltol=1e-4, the
-       macro deck with ``bypass=1`` as well, which left every record of both ss samples equal. Scratch runs gave
-       ss 0 faults in both samples and sf 0 and 1. At sf the characterisation still moves by up to four codes
+       macro deck with ``bypass=1`` as well, which left every record of both ss samples equal. CI on a clean
+       clone (2026-12-25, 09:18 UTC) gave 0 faults at tt, ss, ff and fs and 1 at sf, sample 2. At sf the characterisation still moves by up to four codes
        with the code its staircase starts from (row 25), so the function row stays open.
      - ``macro`` at every corner in CI (note Bench times); open items function and bench_cpu
    * - 22

@@ -48,7 +48,7 @@ high, which clears any remanence in the cells, and then ramps VARR up one code a
 ## Results
 
 Every figure below is from one run, `signoff run signoff/nencell.toml` as CI made it on a clean clone on
-2026-12-25 (04:33 to 05:30 UTC), on schematic netlists (no block is drawn or extracted yet). The worst value of
+2026-12-25 (09:18 to 10:41 UTC, commit 83e986b), on schematic netlists (no block is drawn or extracted yet). The worst value of
 each row is given with where it fell; the typical column is the range at tt. Rows not met, and parts not built
 yet, are listed in signoff/pending with their reasons.
 
@@ -61,7 +61,7 @@ yet, are listed in signoff/pending with their reasons.
 | read SNM, mean − 4σ of 200 samples (goal) | ≥ 40 mV | 274.9 mV | sf | 325.9 mV | met |
 | retention: both DRVs below 400 mV, 200 samples | ≥ 0.995 | 1.000 | every corner | 1.000 | met |
 | function_tt: whole macro, faults | 0 | 0 | tt, both samples | 0 | met |
-| function: whole macro at every corner, faults | 0 | 1 | sf (−40 °C), sample 1 | 0 | open |
+| function: whole macro at every corner, faults | 0 | 1 | sf (−40 °C), sample 2 | 0 | open |
 | grading current at 1.8 V | ≤ 40 µA | not run in CI | | | open |
 | agreement with the model | ≥ 45 of 48 | no model yet | | | open |
 | ber_strong50 (model) | ≤ 0.01 % | no model yet | | | open |
@@ -70,9 +70,10 @@ yet, are listed in signoff/pending with their reasons.
 The macro run at tt graded codes 19, 15, 11 (sample 1) and 21, 17, 13 (sample 2), with VARR held at 120.5, 95.5
 and 70.6 mV and 130.3, 105.2 and 80.3 mV, and printed a VDD current during the clear of 2.0 µA. The
 accuracy bench prints the OTA tail's source-drain voltage at code 63: 683 mV at tt, sample 1. CPU times of the
-benches at every corner and CI's wall time are in the note Bench times. The macro run keeps ngspice's default
-abstol and reltol, at which the read-back after a hold at -40 C is partly set by solver noise (open item
-hold_tolerances), so the function figures at ss and sf are not yet to be trusted either way. The run also noted that an operating point of the
+benches at every corner and CI's wall time are in the note Bench times. The macro run's decks that hold
+and restore the row run at abstol=1e-16 and reltol=1e-4, without which the read-back after a hold at -40 C is
+set by solver noise. At sf the characterisation that the grade is judged against still moves by up to four
+codes with the code its staircase starts from (Design failures), which is where the one fault lies. The run also noted that an operating point of the
 cell_mc bench converged only through ngspice's transient fallback; that bench has not been looked at for it yet.
 
 ## Tools
@@ -88,7 +89,7 @@ The project needs these tools on the machine:
 
 ## Commands
 
-Run the whole macro at typical, two mismatch samples, and print its records (about 21 CPU-minutes a sample):
+Run the whole macro at typical, two mismatch samples, and print its records (about 36 CPU-minutes a sample):
 
     make macro
 

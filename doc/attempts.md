@@ -62,7 +62,8 @@ went from 1,589 and 1,617 CPU-s to 1,335 and 1,331 (scratch `signoff sim`, both 
 2,506 CPU-s without bypass and 2,115 and 2,193 with it, every record equal. At sf, 1,619 and 2,532 CPU-s
 (scratch runs of 2026-12-25; sample 2 ran its full staircase again, 207 s); the same sf deck rerun later gave
 the same waveform point for point at 1,992 s against about 1,260 s the first time, so CPU figures on this
-machine move by up to 60% with its load.
+machine move by up to 60% with its load. In CI (clean clone, 2026-12-25, 09:18 UTC) the ten runs took
+2,049 to 2,902 CPU-s, 389 CPU-minutes in all against 250. Figure: 2,902 CPU-s at sf, sample 2.
 
 **Macro, attempt 3: levers on the macro deck's first 7 us (measured, not adopted).** At ss with the
 tolerances and bypass (436 and 452 CPU-s): control bridges with 100 ps edges 409 and 477 s; gear 532 s;
@@ -87,9 +88,10 @@ array a point needs 250 to 1,200 iterations or falls back to gmin stepping, and 
 and 8.7 minutes. Where a point converged, it agreed with the transient within 12 uV only at reltol=1e-5.
 Nodesets on the 841 storage and loop nodes make an iteration about 40 times dearer, and parsing the deck alone
 takes 5 to 6.6 s, so 6 s a run is out of reach for this deck; a failed DC point also falls back to a
-transient operating point rather than stopping. Figure: 79 to 100 s a run (CI of 2026-12-25).
+transient operating point rather than stopping. Figure: 79 to 116 s a run on average at a corner (the two CI runs of 2026-12-25).
 
 **cell_mc, attempt 1: only what is read (landed).** The trials save q and qb after each `reset`, which drops
 the save list, and the post-processing reads the sweeps with numpy's BLAS on one thread (it started a thread a
 core at import). Python went from 0.81 to 0.29 CPU-s on CI's folder of ss, sample 1, with the same output (hand run,
-2026-12-25). The ngspice part has not yet been timed alone after the change.
+2026-12-25). ngspice's part did not measurably change (3.3 to 4.3 s against 3.4 to 4.7 s, CI's ss
+samples 1, 7 and 13 run twice each by hand), so a run costs about 4 s. Figure: about 4 s a run at ss.

@@ -11,33 +11,35 @@ prints its own CPU time and that of its simulations as cpu_s. Every figure comes
 
 ## Allowances and CI
 
-| bench | runs in CI | allowance, CPU-minutes in all | a run | before: CPU a run | after: CPU a run, mean (longest) at tt, ss, ff, sf, fs | after: CPU-minutes in all |
+| bench | runs in CI | allowance, CPU-minutes in all | a run | before: CPU a run, mean (longest) at tt, ss, ff, sf, fs | after: the same | CPU-minutes in all, before and after |
 |---|---|---|---|---|---|---|
-| macro | 10 (2 samples at 5 corners) | 250 | 25 min | 1,284 to 1,578 s | 1,152 (1,179), 1,276 (1,287), 1,192 (1,205), 1,451 (1,456), 1,332 (1,362) s | 213 |
-| cell_mc | 1,000 (200 samples at 5 corners) | 45 | 2.7 s | 2.2 s at tt | about 4.9 s (see below) | about 80 |
-| accuracy | 100 (20 samples at 5 corners) | 10 | 6 s | 76 to 105 s | 84 (97), 79 (94), 89 (97), 100 (118), 94 (107) s | 149 |
-| settling | 5 | 15 | 3 min | 93 s at tt | 109, 99, 105, 112, 115 s | 9 |
-| stability | 5 | 6 | 72 s | 37 s at tt | 46, 56, 34, 73, 32 s | 4 |
-| read | 2 (ss at -40 and 85 C) | 1 | 30 s | 18 and 23 s at tt | 29 and 32 s at ss | 1 |
+| macro | 10 (2 samples at 5 corners) | 250 | 25 min | 1,152 (1,179), 1,276 (1,287), 1,192 (1,205), 1,451 (1,456), 1,332 (1,362) s | 2,133 (2,155), 2,419 (2,504), 2,078 (2,108), 2,773 (2,902), 2,251 (2,261) s | 213 and 389 |
+| cell_mc | 1,000 (200 samples at 5 corners) | 45 | 2.7 s | about 4.9 s at ss | about 4 s at ss (see below) | about 80 and about 65 |
+| accuracy | 100 (20 samples at 5 corners) | 10 | 6 s | 84 (97), 79 (94), 89 (97), 100 (118), 94 (107) s | 97 (121), 116 (128), 108 (130), 106 (118), 108 (126) s | 149 and 178 |
+| settling | 5 | 15 | 3 min | 109, 99, 105, 112, 115 s | 125, 125, 117, 133, 127 s | 9 and 10 |
+| stability | 5 | 6 | 72 s | 46, 56, 34, 73, 32 s | 45, 63, 39, 81, 40 s | 4 and 5 |
+| read | 2 (ss at -40 and 85 C) | 1 | 30 s | 29 and 32 s at ss | 35 and 38 s at ss | 1 and 1 |
 
-"After" is CI on a clean clone on 2026-12-25 (`.ci/run` with an empty HOME, 04:33 to 05:30 UTC, commit ee3679c),
-which printed "CI wall time: 3376 s" and the verdict SIGNOFF OPEN. Its simulations took about 457 CPU-minutes
-against the 400 of the budget, and its wall time (56 minutes) lies within the 60. The macro runs fit their
-allowance, and accuracy and cell_mc do not. cell_mc's DC sweeps print no analysis time, so its figure comes
-from `signoff sim signoff/nencell.toml cell_mc --corner ss` timed with /usr/bin/time at 2 and 6 samples on
-2026-12-25 (10.7 and 30.1 CPU-s, so about 4.9 s a run with its post-processing). CI spent 484 s of wall time
-on its 1,000 runs.
+"After" is CI on a clean clone on 2026-12-25 (`.ci/run` with an empty HOME, 09:18 to 10:41 UTC, commit
+83e986b), which printed "CI wall time: 4950 s" and the verdict SIGNOFF OPEN. Its macro runs are the first at
+the tolerances of a hold (abstol=1e-16, reltol=1e-4) with `bypass=1` in the macro deck; sf, sample 2 ran its
+staircase of 0s again from code 63 after the bounded one broke its bound. Its simulations took about 650
+CPU-minutes against the 400 of the budget, and its wall time (83 minutes) lies beyond the 60 but within CI's
+120: the ten macro runs take two waves of 35 to 48 minutes on 8 cores. The other benches did not change,
+so their rise against "before" (accuracy by 15 to 45% at a corner) is the machine's spread, which is as
+large for one deck run twice (The macro run at sf, below). cell_mc's DC sweeps print no analysis time; its
+figure comes from hand runs (below).
 
-"Before" is CI on a clean clone on 2026-12-24 (10:03 to 11:15 UTC), which took about 430 CPU-minutes and 4,300
-s of wall time, with the macro runs last. A second run that day (11:20 to 12:34 UTC) printed "CI wall time: 4441 s". Its macro runs
-took 1,518 and 1,524 s of CPU at tt with eight runs sharing the cores, against 1,372 and 1,376 s in the first.
-The cell_mc figure is ngspice's time for one sample rerun alone, and the read figures come from a scratch run
-at tt.
+"Before" is CI on a clean clone earlier on 2026-12-25 (04:33 to 05:30 UTC, commit ee3679c), with the macro
+run at ngspice's default abstol and reltol, which printed "CI wall time: 3376 s"; cell_mc's figure there is
+`signoff sim signoff/nencell.toml cell_mc --corner ss` timed with /usr/bin/time at 2 and 6 samples (10.7 and
+30.1 CPU-s, so about 4.9 s a run with its post-processing). CI on 2026-12-24 (10:03 to 11:15 UTC), before the
+macro rows came first, took about 430 CPU-minutes and 4,300 s of wall time.
 
-The accuracy bench is over its allowance by about 15 times. Its transient staircase over codes 63 to 10 holds
-each code 2.5 us with steps of at most 50 ns. A DC point at each code, which the allowance assumes, did not
-converge (see Design failures, Accuracy as DC points), and `bypass=1` left a run at 80 s (sf, samples 1 and 2,
-scratch `signoff sim`, 2026-12-25), so the bench is unchanged and stays on the open item bench_cpu.
+The accuracy bench is unchanged and over its allowance by about 18 times. Its transient staircase over codes
+63 to 10 holds each code 2.5 us with steps of at most 50 ns. Parsing the deck alone takes about 6 s, and a DC
+point at each code, which the allowance assumes, did not converge (Design failures, Accuracy as DC points;
+Attempts at missed limits, CPU allowances).
 
 ## The macro run at ss
 
@@ -75,7 +77,8 @@ gave (nencell design review of the plan, Review of the stalled work, finding 20)
 cell 6 one code higher (3 against 2).
 
 In CI on 2026-12-25 the landed macro run took 1,265 and 1,287 CPU-s at ss, with 0 faults, and every run's
-operating points converged.
+operating points converged. At the tolerances of a hold, with `bypass=1`, CI's ss runs
+(09:18 UTC) took 2,334 and 2,504 CPU-s, with 0 faults and the graded codes 16, 12, 8 in both samples.
 
 The macro run now runs at the tolerances of a hold, abstol=1e-16 and reltol=1e-4 in the power-up deck, the
 staircases and the macro deck, with `bypass=1` in the macro deck alone (the last line of the table). The DC
@@ -126,3 +129,11 @@ figures changed in 19 samples, and the DC retention voltages, the read SNM and t
 change. Each trial's outcome at all 64 codes then equalled that of a reference with abstol, reltol and every
 step halved, where the old deck agreed in 13 of 40 trials. A run took 2 to 4% more CPU (3 repeats of old and
 new decks by hand with /usr/bin/time on a loaded machine, 3.50 against 3.63 s at ss, 3.22 against 3.19 s at tt).
+
+The trials now save only q and qb after each `reset` (which drops the save list), and butterfly.py starts numpy
+with one BLAS thread, since it started a thread a core at import. On CI's folder of ss, sample 1, the
+post-processing went from 0.81 to 0.29 CPU-s with the same output. ngspice's part did not measurably change:
+the decks of CI's ss samples 1, 7 and 13, run twice each by hand with and without the save lines on an idle
+machine (10:45 UTC), took 3.3 to 4.3 s and 3.4 to 4.7 s of CPU with the same printed figures. So a run costs
+about 4 s at ss against the 2.7 allowed.
+

@@ -289,7 +289,8 @@ def staircase_top(corner, levels):
 
 def above_the_top(found, value, codes):
     """Outcomes of a staircase that starts below code 63, with every code above its top counted as kept. A cell
-    that flips within two codes of the top breaks the bound, so the run fails."""
+    that flips within two codes of the top breaks the bound (BoundBroken), and the characterisation then runs the
+    full staircase instead."""
     top = codes[0]
     if top < CODES - 1 and any(cell[code] for cell in found for code in codes[:2]):
         raise BoundBroken(f"a cell lost a {value} within two codes of the staircase's top, code {top}, "

@@ -102,7 +102,7 @@ The first and second runs of sample 1 wrote the same waveform, point for point (
 its macro deck took about 1,260 s of CPU the first time and 1,992 s the second. CPU figures on this machine
 thus move by up to 60% with what else runs on it; the runs of one table were made together. At sf the
 bounded staircases start at code 48 to 50, so they save only about 35 s each against a full one.
-The time-out of a macro run is 90 minutes, since at these tolerances a run took up to 42 CPU-minutes.
+The time-out of a macro run is 90 minutes, since at these tolerances a run took up to 48 CPU-minutes in CI.
 
 Levers measured on the macro deck's first 7 us (reset and checkerboard) at ss, samples 1 and 2, with
 abstol=1e-16, reltol=1e-4, `bypass=1` and the start from the reset state (scratch `signoff sim`, 2026-12-25):

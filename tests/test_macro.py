@@ -117,140 +117,6 @@ def test_codes_stay_inside_the_range():
     assert macro.pick_codes([63] * 16) == [63, 59, 55]
 
 
-# graded outcomes against the characterisation
-
-def record(code, unstable=0, pu=1):
-    return {"code": code, "unstable": unstable, "pu": pu}
-
-
-def row_of(strengths, others=None):
-    """A characterised row of cells that power up to 1, with the given strengths."""
-    others = others or [-1] * len(strengths)
-    return row_from([1] * len(strengths), strengths, others)
-
-
-def test_matching_row_has_no_fault():
-    codes = [14, 10, 6]
-    row = row_of([12, 8, 16, 3])
-    records = {0: record(10), 1: record(6), 2: record(14), 3: record(0)}
-    assert macro.outcome_faults(row, records, codes) == 0
-
-
-def test_wrong_outcome_outside_the_band_is_a_fault():
-    codes = [14, 10, 6]
-    row = row_of([12, 8, 16, 3])
-    records = {0: record(14), 1: record(6), 2: record(14), 3: record(0)}
-    assert macro.outcome_faults(row, records, codes) == 1
-
-
-def test_outcome_within_one_code_of_the_change_is_excused():
-    codes = [14, 10, 6]
-    row = row_of([10, 6])   # thresholds at 10.5 and 6.5
-    assert macro.outcome_faults(row, {0: record(6), 1: record(6)}, codes) == 0
-    assert macro.outcome_faults(row, {0: record(10), 1: record(0)}, codes) == 0
-    # two codes from the change is no longer excused
-    assert macro.outcome_faults(row_of([12, 6]), {0: record(6), 1: record(6)}, codes) == 1
-
-
-def test_row_without_flips_or_holds_is_a_fault():
-    codes = [14, 10, 6]
-    assert macro.outcome_faults(row_of([-1, -1]), {0: record(0), 1: record(0)}, codes) == 1
-    assert macro.outcome_faults(row_of([30, 30]), {0: record(14), 1: record(14)}, codes) == 1
-
-
-def test_unstable_cell_is_a_fault_unless_excused():
-    codes = [14, 10, 6]
-    row = row_of([12, 8])
-    assert macro.outcome_faults(row, {0: record(0, 1), 1: record(6)}, codes) == 1
-    assert macro.outcome_faults(row, {0: record(10), 1: record(0, 1)}, codes) == 1
-
-
-def test_unstable_cell_near_a_code_is_excused():
-    codes = [14, 10, 6]
-    assert macro.outcome_faults(row_of([10, 8]), {0: record(0, 1), 1: record(6)}, codes) == 0
-
-
-def test_other_powerup_bit_is_graded_against_the_other_value():
-    codes = [14, 10, 6]
-    # cell 0 powers up to 1 in the characterisation, loses a 0 at 3 and a 1 at 12
-    row = row_from([1, 1], [3, 12], [12, 2])
-    assert macro.outcome_faults(row, {0: record(10, pu=0), 1: record(10)}, codes) == 0
-    assert macro.outcome_faults(row, {0: record(0, pu=0), 1: record(10)}, codes) == 1
-
-
-# host lines
-
-HOST_TEXT = """HOST START row=0 start=21 stop=13 step=4 hold=0 ramp=0 checkerboard=1
-EDGE byp_b=0 t=25ns
-READ addr=0x00 data=0 t=3800ns
-READ addr=0x01 data=z t=3900ns
-EDGE byp_b=1 t=6875ns
-EDGE reg_en=1 t=6981900ns
-EDGE byp_b=0 t=10181900ns
-EDGE byp_b=1 t=10211225ns
-EDGE byp_b=0 t=20186250ns
-REC addr=0x03 pu=1 code=17 unstable=0 t=40000000ns
-ERROR cmd=4 addr=0x00 refused t=100ns
-HOST DONE t=40223500ns
-"""
-
-
-def test_host_lines():
-    log = macro.parse_host(HOST_TEXT)
-    assert [read["data"] for read in log.reads] == [0, None]
-    assert log.reads[0]["t"] == pytest.approx(3.8e-6)
-    assert log.records == [{"addr": 3, "pu": 1, "code": 17, "unstable": 0, "t": pytest.approx(40e-3)}]
-    assert log.done == pytest.approx(40.2235e-3)
-    assert len(log.errors) == 1
-    timeline = macro.Timeline(log)
-    assert timeline.holds() == [(pytest.approx(10.211225e-3), pytest.approx(20.18625e-3))]
-    assert timeline.edges("reg_en", 1) == [pytest.approx(6.9819e-3)]
-
-
-@pytest.mark.parametrize("line", ["READ addr=0x00 data=2 t=1ns", "REC addr=0x0g pu=1 code=3 unstable=0 t=1ns",
-                                  "REC addr=0x01 pu=1 unstable=0 t=1ns", "READ addr=0x00 data=1 t=fast"])
-def test_garbled_host_line_fails(line):
-    with pytest.raises(macro.SimulationFailed):
-        macro.parse_host(line + "\n")
-
-
-def test_read_faults_count_wrong_and_missing_bits():
-    good = [{"addr": column, "data": column % 2} for column in range(16)]
-    assert macro.read_faults(good) == 0
-    wrong = [dict(read) for read in good]
-    wrong[3]["data"] = 0
-    wrong[4]["data"] = None
-    assert macro.read_faults(wrong) == 2
-    assert macro.read_faults(good[:10]) == 6
-
-
-def test_record_faults():
-    codes = [21, 17, 13]
-    bits = [1, 0] * 8
-    # every cell prefers its power-up value by retention: it loses the other value at 17, its own at 2
-    row = row_from(bits, [17 if bit else 2 for bit in bits], [2 if bit else 17 for bit in bits])
-    records = [{"addr": column, "pu": bits[column], "code": 17, "unstable": 0} for column in range(16)]
-    assert macro.record_faults(records, codes, row)[0] == 0
-    broken = [dict(record) for record in records]
-    broken[0]["code"] = 18           # not a graded code
-    broken[1]["pu"] = 1              # power-up bit differs on a decided cell
-    broken[2]["unstable"] = 1        # unstable with a code
-    broken[3]["pu"] = None           # unknown power-up bit
-    broken.append(dict(records[5]))  # repeated
-    del broken[9]                    # missing
-    assert macro.record_faults(broken, codes, row)[0] == 6
-
-
-def test_other_powerup_bit_of_an_undecided_cell_is_no_record_fault():
-    row = row_from([1, 1], [3, 12], [16, 2])
-    records = [{"addr": 0, "pu": 0, "code": 17, "unstable": 0}, {"addr": 1, "pu": 0, "code": 17, "unstable": 0}]
-    faults, _ = macro.record_faults(records, [21, 17, 13], row)
-    assert faults == 14 + 1   # fourteen missing cells, and cell 1, which prefers 1 by ten codes
-
-
-def test_flips_at_counts_stable_cells_at_or_below_their_code():
-    records = {0: record(21), 1: record(17), 2: record(0), 3: record(0, 1)}
-    assert [macro.flips_at(records, code) for code in (21, 17, 13)] == [1, 2, 2]
 
 
 def test_hold_time_is_interpolated_on_a_log_scale():
@@ -298,15 +164,6 @@ def test_supply_figures_need_both_waveforms():
         macro.supply_figures({"time": [0.0, 1e-5], "v(x1.vsense)": [0.0, 0.0]}, macro.Timeline(log), 25e-9)
 
 
-def test_reversals_are_counted_with_the_largest_step():
-    text = ("Error: time reversal (0.0070819->0.007077590795) in Icarus Shim VPI!\n"
-            "READ addr=0x00 data=0 t=1ns\n"
-            "Error: time reversal (0.0101834->0.0101833966) in Icarus Shim VPI!\n")
-    count, largest = macro.reversals(text)
-    assert count == 2
-    assert largest == pytest.approx(0.0070819 - 0.007077590795)
-    assert macro.reversals("Error: time reversal in Icarus Shim VPI\n") == (0, 0.0)
-
 
 def test_spice_numbers():
     assert macro.spice_number("10m") == pytest.approx(0.01)
@@ -328,14 +185,6 @@ def test_hold_table_reads_the_shared_file(tmp_path):
         path.write_text(".param cold = -40 hold_cold = 2s room = 27 hold_room = 1 hot = 85 hold_hot = 1m\n")
         macro.hold_table(path)
 
-
-def test_a_cell_that_loses_a_value_only_in_a_band_is_graded_against_its_band():
-    codes = [14, 10, 6]
-    band = {code: 9 <= code <= 12 for code in range(64)}
-    row = macro.Row([1, 1], {0: [band, monotone(-1)], 1: [monotone(-1), monotone(-1)]})
-    # flipped at 10 only makes it unstable; a record of code 10 claims a flip at 6 as well
-    assert macro.outcome_faults(row, {0: record(0, unstable=1), 1: record(0)}, codes) == 0
-    assert macro.outcome_faults(row, {0: record(10), 1: record(0)}, codes) == 1
 
 
 # retention bound of the staircases

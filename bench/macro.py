@@ -11,8 +11,8 @@ import statistics
 import subprocess
 import sys
 
-from score import (COLUMNS, REVERSAL, SimulationFailed, Timeline, flips_at, outcome_faults, parse_host,
-                   read_faults, record_faults, reversals)
+from score import (COLUMNS, REVERSAL, SimulationFailed, Timeline, flips_at, hold_faults, outcome_faults, parse_host,
+                   read_faults, record_faults, reversals, sense_faults, varr_faults)
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 
@@ -471,6 +471,9 @@ STRONG = {"pre_b", "clamp"}
 # the sequencer's outputs in reset
 RESET_HIGH = {"pre_b", "park"}
 
+# sense enable at the sense amplifier, after the column's delay
+SENSE_NODE = "v(x1.xcol.sae)"
+
 
 def macro_head(corner, options=MACRO_OPTIONS):
     lines = ["nencell macro: whole macro with the sequencer in co-simulation", f'.include "{corner.header}"', f'.include "{corner.netlist}"',
@@ -537,8 +540,9 @@ def macro_deck(corner, codes, slow, vvp, stop, state=()):
     # one, so it starts from the reset state solved at the default gmin.
     lines += state
     lines.append(".save v(x1.vsense) i(vdd)")
+    lines.append(f".save {SENSE_NODE}")
     lines += [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", f"tran 10n {stop:.15g} 0 {max_step(slow):.3g}",
-              "wrdata macro.txt v(x1.vsense) i(vdd)", *draw_lines("x1.xarr"), ".endc", ".end"]
+              f"wrdata macro.txt v(x1.vsense) i(vdd) {SENSE_NODE}", *draw_lines("x1.xarr"), ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
@@ -674,8 +678,16 @@ def grade(corner, codes, slow, row, probes):
     records, by_column = record_faults(log.records, codes, row, ROW)
     outcomes = outcome_faults(row, by_column, codes)
     count, largest = reversals(complaints)
+
+    # held VARR, hold lengths and sense pulses
+    held = [window_average(table["time"], table["v(x1.vsense)"], max(opened, closed - hold_cycles() * slow), closed)
+            for opened, closed in timeline.holds()]
+    supply = varr_faults(held, codes, corner.lsb)
+    lengths = hold_faults(timeline.holds(), codes, (SETTLE + hold_cycles()) * slow, slow)
+    senses, pulses = sense_faults(table, SENSE_NODE, expected.log, corner.vdd)
     return {"fallbacks": fallbacks, "reads": reads, "records": records, "outcomes": outcomes, "errors": len(log.errors), "by_column": by_column,
-            "reversals": count, "largest_reversal": largest, **figures}
+            "reversals": count, "largest_reversal": largest, "varr": supply, "held": held, "holds": lengths, "senses": senses,
+            "pulses": pulses, **figures}
 
 
 def main():
@@ -696,11 +708,15 @@ def main():
     print("graded records (column pu code unstable): " + " ".join(
         f"{column}:{record['pu']}/{record['code']}/{record['unstable']}" for column, record in sorted(result["by_column"].items())))
     print("operating points: " + (", ".join(f"{name} deck fell back to a transient one" for name in result["fallbacks"]) or "converged"))
-    faults = result["reads"] + result["records"] + result["outcomes"] + result["errors"]
+    faults = result["reads"] + result["records"] + result["outcomes"] + result["errors"] + result["varr"] + result["holds"] + result["senses"]
     print(f"faults = {faults}")
     print(f"read_faults = {result['reads']}")
     print(f"record_faults = {result['records']}")
     print(f"outcome_faults = {result['outcomes']}")
+    print(f"varr_faults = {result['varr']}")
+    print(f"hold_faults = {result['holds']}")
+    print(f"sense_faults = {result['senses']}")
+    print(f"sense_pulses = {result['pulses']}")
     print(f"idd_clear_ua = {result['idd_clear'] * 1e6:.4g}")
     print(f"dwell_ms = {(SETTLE + hold_cycles()) * slow * 1e3:.4g}")
     print(f"cosim_reversals = {result['reversals']}")
@@ -710,6 +726,7 @@ def main():
         print(f"flips_{name} = {flips_at(result['by_column'], code)}")
         print(f"varr_{name}_mv = {result[f'varr_hold{index}'] * 1e3:.4g}")
         print(f"varr_min_{name}_mv = {result[f'varr_min{index}'] * 1e3:.4g}")
+        print(f"varr_mean_{name}_mv = {result['held'][index] * 1e3:.4g}")
     # CPU time of this command and the ngspice runs it waited for, for the record of bench times.
     own = resource.getrusage(resource.RUSAGE_SELF)
     runs = resource.getrusage(resource.RUSAGE_CHILDREN)

@@ -1,6 +1,7 @@
 """Faults of a macro run: the host's log and the deck's waveforms against the characterisation and the dry run."""
 
 import dataclasses
+import math
 import re
 
 
@@ -11,10 +12,13 @@ class SimulationFailed(Exception):
 # columns of the array, the low four bits of an address
 COLUMNS = 16
 
+# largest error of the mean VARR over a hold against its code
+VARR_TOLERANCE = 8e-3
+
 
 # host and sequencer lines in a log
 
-HOST_LINE = re.compile(r"(?m)^(READ|REC|EDGE|HOST DONE|HOST START|ERROR)\b(.*)$")
+HOST_LINE = re.compile(r"(?m)^(READ|REC|EDGE|SENSE|HOST DONE|HOST START|ERROR)\b(.*)$")
 
 
 @dataclasses.dataclass
@@ -22,6 +26,7 @@ class HostLog:
     reads: list
     records: list
     edges: list
+    senses: list
     errors: list
     done: float
 
@@ -36,9 +41,9 @@ def logic(value):
 
 
 def parse_host(text):
-    """The host's lines: READ addr data, REC addr pu code unstable, EDGE signal level, ERROR, HOST DONE
+    """The host's lines: READ addr data, REC addr pu code unstable, EDGE signal level, SENSE, ERROR, HOST DONE
     (times in s)."""
-    reads, records, edges, errors, done = [], [], [], [], None
+    reads, records, edges, senses, errors, done = [], [], [], [], [], None
     for kind, rest in HOST_LINE.findall(text):
         fields = dict(re.findall(r"(\w+)=(\S+)", rest))
         try:
@@ -51,13 +56,15 @@ def parse_host(text):
             elif kind == "EDGE":
                 (signal, level), = [(key, value) for key, value in fields.items() if key != "t"]
                 edges.append((signal, int(level), time))
+            elif kind == "SENSE":
+                senses.append(float(fields["t"].removesuffix("ns")) * 1e-9)
             elif kind == "ERROR":
                 errors.append(rest.strip())
             elif kind == "HOST DONE":
                 done = time
         except (KeyError, ValueError) as error:
             raise SimulationFailed(f"unreadable host line: {kind}{rest} ({error})") from None
-    return HostLog(reads=reads, records=records, edges=edges, errors=errors, done=done)
+    return HostLog(reads=reads, records=records, edges=edges, senses=senses, errors=errors, done=done)
 
 
 @dataclasses.dataclass
@@ -140,11 +147,57 @@ def outcome_faults(row, records, codes):
     return faults + (not seen_flip) + (not seen_hold)
 
 
+# what the grade held and sensed
+
+def varr_faults(levels, codes, lsb):
+    """Holds whose mean VARR lies more than VARR_TOLERANCE from the code's level. The grade excuses an outcome
+    within one code of a change, so a DAC or regulator off by a code or two would go unseen without this."""
+    if len(levels) != len(codes):
+        raise SimulationFailed(f"{len(levels)} VARR levels for {len(codes)} graded codes")
+    if not all(math.isfinite(level) for level in levels):
+        raise SimulationFailed(f"a VARR level of the holds is no number: {levels}")
+    return sum(abs(level - code * lsb) > VARR_TOLERANCE for level, code in zip(levels, codes))
+
+
+def hold_faults(holds, codes, expected, cycle):
+    """Holds whose length from the opening of the bypass to its closing differs from expected by more than a
+    slow cycle."""
+    if len(holds) != len(codes):
+        raise SimulationFailed(f"{len(holds)} holds for {len(codes)} graded codes")
+    if any(closed <= opened for opened, closed in holds):
+        raise SimulationFailed(f"a hold closes before it opens: {holds}")
+    return sum(abs(closed - opened - expected) > cycle for opened, closed in holds)
+
+
+def rising_edges(values, low, high):
+    """Number of rises of a waveform above high, each counted once it has been below low."""
+    count, armed = 0, False
+    for value in values:
+        if value < low:
+            armed = True
+        elif value > high and armed:
+            count += 1
+            armed = False
+    return count
+
+
+def sense_faults(table, node, dry, vdd):
+    """Difference between the sense-enable pulses that reached the sense amplifier in the macro run and the ones
+    the host issued in its dry run. A pulse lost to a time-step reversal leaves sa_q at the last read, which is
+    often the expected bit, so the reads alone would not show it."""
+    if node not in table:
+        raise SimulationFailed(f"the macro run wrote no {node}")
+    if not dry.senses:
+        raise SimulationFailed("the dry run issued no sense-enable pulse")
+    found = rising_edges(table[node], 0.3 * vdd, 0.7 * vdd)
+    return abs(found - len(dry.senses)), found
+
+
 # co-simulation shim
 
 # The Icarus shim reports this when ngspice rejects a time step after the Verilog side has run to its end. The
 # Verilog side then waits for ngspice to catch up. A control edge lost that way would show as a wrong read or
-# record, so these lines are counted and printed, not taken as a failed run.
+# record, or a missing sense pulse, so these lines are counted and printed, not taken as a failed run.
 REVERSAL = re.compile(r"^Error: time reversal \((\S+)->(\S+)\) in Icarus Shim VPI!$")
 
 

@@ -1,3 +1,4 @@
+import math
 import pathlib
 import sys
 
@@ -93,6 +94,8 @@ HOST_TEXT = """HOST START row=0 start=21 stop=13 step=4 hold=0 ramp=0 checkerboa
 EDGE byp_b=0 t=25ns
 READ addr=0x00 data=0 t=3800ns
 READ addr=0x01 data=z t=3900ns
+SENSE t=3725ns
+SENSE t=3925ns
 EDGE byp_b=1 t=6875ns
 EDGE reg_en=1 t=6981900ns
 EDGE byp_b=0 t=10181900ns
@@ -111,13 +114,15 @@ def test_host_lines():
     assert log.records == [{"addr": 3, "pu": 1, "code": 17, "unstable": 0, "t": pytest.approx(40e-3)}]
     assert log.done == pytest.approx(40.2235e-3)
     assert len(log.errors) == 1
+    assert log.senses == [pytest.approx(3.725e-6), pytest.approx(3.925e-6)]
     timeline = score.Timeline(log)
     assert timeline.holds() == [(pytest.approx(10.211225e-3), pytest.approx(20.18625e-3))]
     assert timeline.edges("reg_en", 1) == [pytest.approx(6.9819e-3)]
 
 
 @pytest.mark.parametrize("line", ["READ addr=0x00 data=2 t=1ns", "REC addr=0x0g pu=1 code=3 unstable=0 t=1ns",
-                                  "REC addr=0x01 pu=1 unstable=0 t=1ns", "READ addr=0x00 data=1 t=fast"])
+                                  "REC addr=0x01 pu=1 unstable=0 t=1ns", "READ addr=0x00 data=1 t=fast",
+                                  "SENSE t=fast", "SENSE at=3ns"])
 def test_garbled_host_line_fails(line):
     with pytest.raises(score.SimulationFailed):
         score.parse_host(line + "\n")
@@ -163,6 +168,82 @@ def test_other_powerup_bit_of_an_undecided_cell_is_no_record_fault():
 def test_flips_at_counts_stable_cells_at_or_below_their_code():
     records = {0: record(21), 1: record(17), 2: record(0), 3: record(0, 1)}
     assert [score.flips_at(records, code) for code in (21, 17, 13)] == [1, 2, 2]
+
+
+# held VARR, hold lengths and sense pulses
+
+LSB = 0.4 / 64
+
+
+def test_varr_off_its_code_is_a_fault():
+    codes = [21, 17, 13]
+    assert score.varr_faults([code * LSB + 0.002 for code in codes], codes, LSB) == 0
+    assert score.varr_faults([21 * LSB + 0.0085, 17 * LSB - 0.009, 13 * LSB + 0.0075], codes, LSB) == 2
+    # a code away, as with c0 and c1 swapped at these codes, lies inside the tolerance
+    assert score.varr_faults([22 * LSB, 18 * LSB, 14 * LSB], codes, LSB) == 0
+    assert score.varr_faults([23 * LSB, 19 * LSB, 15 * LSB], codes, LSB) == 3
+
+
+@pytest.mark.parametrize("levels", [[0.13, 0.1], [0.13, math.nan, 0.08], [0.13, 0.1, 0.08, 0.05]])
+def test_varr_levels_missing_or_garbled_fail(levels):
+    with pytest.raises(score.SimulationFailed):
+        score.varr_faults(levels, [21, 17, 13], LSB)
+
+
+def holds_log(lengths, start=1e-3, gap=5e-3):
+    """Host lines of a power-up discharge and one hold of each length, in ns."""
+    lines, time = ["EDGE byp_b=1 t=25ns", "EDGE byp_b=0 t=6875ns"], start
+    for length in lengths:
+        lines += [f"EDGE byp_b=1 t={time * 1e9:.0f}ns", f"EDGE byp_b=0 t={(time + length) * 1e9:.0f}ns"]
+        time += length + gap
+    return score.parse_host("\n".join(lines + [f"HOST DONE t={time * 1e9:.0f}ns"]) + "\n")
+
+
+def test_hold_off_by_more_than_a_slow_cycle_is_a_fault():
+    codes, cycle, dwell = [21, 17, 13], 50e-6, 10e-3
+    holds = score.Timeline(holds_log([dwell - 40e-6, dwell + 49e-6, dwell])).holds()
+    assert score.hold_faults(holds, codes, dwell, cycle) == 0
+    holds = score.Timeline(holds_log([dwell / 2, dwell + 60e-6, dwell])).holds()
+    assert score.hold_faults(holds, codes, dwell, cycle) == 2
+
+
+def test_missing_or_reversed_hold_fails():
+    codes, cycle, dwell = [21, 17, 13], 50e-6, 10e-3
+    with pytest.raises(score.SimulationFailed):
+        score.hold_faults(score.Timeline(holds_log([dwell, dwell])).holds(), codes, dwell, cycle)
+    with pytest.raises(score.SimulationFailed):
+        score.hold_faults([(1e-3, 11e-3), (20e-3, 19e-3), (40e-3, 50e-3)], codes, dwell, cycle)
+    with pytest.raises(score.SimulationFailed):
+        score.Timeline(score.parse_host("HOST DONE t=10ns\n")).holds()
+
+
+def test_rising_edges_need_a_full_swing():
+    vdd = 1.8
+    wave = [0.0, 1.8, 0.0, 1.0, 0.0, 1.8, 1.0, 1.8, 0.0]
+    assert score.rising_edges(wave, 0.3 * vdd, 0.7 * vdd) == 2
+    assert score.rising_edges([1.8, 1.8, 0.0], 0.3 * vdd, 0.7 * vdd) == 0
+
+
+DRY = score.parse_host("SENSE t=100ns\nSENSE t=300ns\nSENSE t=500ns\nHOST DONE t=600ns\n")
+
+
+def test_sense_pulses_against_the_dry_run():
+    node, vdd = "v(x1.xcol.sae)", 1.8
+    three = {"time": list(range(7)), node: [0.0, 1.8, 0.0, 1.8, 0.0, 1.8, 0.0]}
+    assert score.sense_faults(three, node, DRY, vdd) == (0, 3)
+    # a pulse lost in the deck, and one more than the host issued
+    two = {"time": list(range(5)), node: [0.0, 1.8, 0.1, 1.8, 0.0]}
+    assert score.sense_faults(two, node, DRY, vdd) == (1, 2)
+    four = {"time": list(range(9)), node: [0.0, 1.8, 0.0, 1.8, 0.0, 1.8, 0.0, 1.8, 0.0]}
+    assert score.sense_faults(four, node, DRY, vdd) == (1, 4)
+
+
+def test_sense_pulses_missing_on_either_side_fail():
+    node, vdd = "v(x1.xcol.sae)", 1.8
+    with pytest.raises(score.SimulationFailed):
+        score.sense_faults({"time": [0.0, 1.0], "v(x1.vsense)": [0.0, 0.0]}, node, DRY, vdd)
+    with pytest.raises(score.SimulationFailed):
+        score.sense_faults({"time": [0.0, 1.0], node: [0.0, 1.8]}, node, score.parse_host("HOST DONE t=600ns\n"), vdd)
 
 
 # co-simulation shim

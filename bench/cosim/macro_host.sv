@@ -89,6 +89,8 @@ module macro_host (
   // Supply edges, for the measurement windows of the macro deck
   always @(byp_b) $display("EDGE byp_b=%0d t=%0.0fns", byp_b, $realtime);
   always @(reg_en) $display("EDGE reg_en=%0d t=%0.0fns", reg_en, $realtime);
+  // Sense-enable pulses, counted against the macro deck's sense amplifier
+  always @(posedge sae_go) $display("SENSE t=%0.0fns", $realtime);
 
   initial begin
     void'($value$plusargs("row=%d", row));

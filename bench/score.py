@@ -151,7 +151,8 @@ def outcome_faults(row, records, codes):
 
 def varr_faults(levels, codes, lsb):
     """Holds whose mean VARR lies more than VARR_TOLERANCE from the code's level. The grade excuses an outcome
-    within one code of a change, so a DAC or regulator off by a code or two would go unseen without this."""
+    within one code of a change, so VARR two codes off would otherwise go unseen. One code off stays inside the
+    tolerance."""
     if len(levels) != len(codes):
         raise SimulationFailed(f"{len(levels)} VARR levels for {len(codes)} graded codes")
     if not all(math.isfinite(level) for level in levels):

@@ -1,4 +1,4 @@
-"""Read margin and DC retention of one bitcell from the sweeps of cell_mc.sp."""
+"""Read margin and DC retention of one bitcell from the sweeps of cell_mc.sp, and its check trials above retention."""
 
 import math
 import os
@@ -15,6 +15,10 @@ COLUMNS = 4
 MIN_ROWS = 10
 BOUND_V = 0.4
 CENTRE_V = 1e-3
+CODE_V = 0.4 / 64
+CODES_ABOVE = 2
+CODES_FILE = "above_codes.ngs"
+TRIALS_FILE = "above.dat"
 
 
 class SimulationFailed(Exception):
@@ -145,19 +149,74 @@ def retention(hold_q, hold_qb):
     return answer[0], answer[1]
 
 
+def trial_code(drv):
+    """The DC retention voltage rounded up to the code grid, plus CODES_ABOVE.
+
+    A value lost at every level of the ladder has only a lower bound for its retention voltage, and is tried
+    above it all the same (up to code 82). A loss there counts, because the bench then has no retention
+    voltage to test the value against.
+    """
+    return math.ceil(round(drv / CODE_V, 6)) + CODES_ABOVE
+
+
+def folder_retention(folder):
+    return retention(read_table(folder / "hold_force_q.dat"), read_table(folder / "hold_force_qb.dat"))
+
+
+def write_codes(folder):
+    """Codes of the check trials, as ngspice variables for the deck to source."""
+    folder = pathlib.Path(folder)
+
+    # A stale file from an earlier run in this folder would let the deck go on at the old codes.
+    (folder / CODES_FILE).unlink(missing_ok=True)
+    codes = [trial_code(drv) for drv in folder_retention(folder)]
+    lines = ["*ng_script"] + [f"set above_code{value} = {code}" for value, code in enumerate(codes)]
+    (folder / CODES_FILE).write_text("\n".join(lines) + "\n")
+
+
+def lost_above(path, codes):
+    """Count the values lost in the check trials, which must have run at the given codes.
+
+    Each line of the deck's record holds a value, the code of its trial and 1 if the value was lost there.
+    """
+    path = pathlib.Path(path)
+    if not path.is_file():
+        raise SimulationFailed(f"{path} is missing")
+    trials = []
+    for number, line in enumerate(path.read_text().splitlines(), 1):
+        if not line.strip():
+            continue
+        try:
+            value, code, lost = (int(field) for field in line.split())
+        except ValueError:
+            raise SimulationFailed(f"{path}:{number}: expected three integers, got {line!r}") from None
+        if lost not in (0, 1):
+            raise SimulationFailed(f"{path}:{number}: outcome {lost} is neither 0 nor 1")
+        trials.append((value, code, lost))
+    expected = [(value, code) for value, code in enumerate(codes)]
+    if [(value, code) for value, code, _ in trials] != expected:
+        raise SimulationFailed(f"{path}: trials at {trials}, expected values and codes {expected}")
+    return sum(lost for _, _, lost in trials)
+
+
 def main(folder):
     folder = pathlib.Path(folder)
     read = lobes(read_table(folder / "read_force_q.dat"), read_table(folder / "read_force_qb.dat"))
-    drv0, drv1 = retention(read_table(folder / "hold_force_q.dat"), read_table(folder / "hold_force_qb.dat"))
+    drv0, drv1 = folder_retention(folder)
+    lost = lost_above(folder / TRIALS_FILE, [trial_code(drv0), trial_code(drv1)])
     print(f"rsnm_mv = {1e3 * min(read[0], read[1]):.3f}")
     print(f"drv0_mv = {1e3 * drv0:.3f}")
     print(f"drv1_mv = {1e3 * drv1:.3f}")
     print(f"retains = {int(drv0 < BOUND_V and drv1 < BOUND_V)}")
+    print(f"lost_above_drv = {lost}")
 
 
 if __name__ == "__main__":
     try:
-        main(sys.argv[1] if len(sys.argv) > 1 else os.environ["SIGNOFF_DIR"])
+        if len(sys.argv) > 2 and sys.argv[1] == "--codes":
+            write_codes(sys.argv[2])
+        else:
+            main(sys.argv[1] if len(sys.argv) > 1 else os.environ["SIGNOFF_DIR"])
     except (SimulationFailed, KeyError) as error:
         print(f"butterfly: {error}", file=sys.stderr)
         sys.exit(1)

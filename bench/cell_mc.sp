@@ -94,7 +94,14 @@ while level le 0.5
 end
 unset appendwrite
 
-* short-hold retention: highest code at which the written value reads back inverted, by bisection
+* codes of the check trials, from the DC retention voltages of the sweeps above
+shell python3 $ROOT/bench/butterfly.py --codes .
+source above_codes.ngs
+
+* Short-hold retention. Each value first gets one check trial two codes above its DC retention code, where it
+* must be kept. A loss there is an error of the trial or its restore, which butterfly.py counts as
+* lost_above_drv. The trial's outcome then bounds a bisection for the highest code at which the value reads
+* back inverted, which is only an estimate because it assumes the outcome is monotonic in code.
 * Each trial runs in three pieces joined by .ic, because the VARR edges need steps of 2 ns and the hold
 * does not. One long run at 20 ns steps flips some cells during the restore that finer steps keep.
 * The trials run at far tighter tolerances than the sweeps, because the storage nodes leak a few fA
@@ -115,10 +122,20 @@ while value lt 2
   set q_write = "$&q_write"
   let qb_write = (1 - value) * $vdd_level
   set qb_write = "$&qb_write"
+  if value = 0
+    let above = $above_code0
+  else
+    let above = $above_code1
+  end
   let lost = -1
   let kept = 64
-  while kept - lost gt 1
-    let mid = floor((lost + kept) / 2)
+  let trials = 0
+  while (trials = 0) or (kept - lost gt 1)
+    if trials = 0
+      let mid = above
+    else
+      let mid = floor((lost + kept) / 2)
+    end
     let code_level = mid * 0.4 / 64
     set code_level = "$&code_level"
 
@@ -175,17 +192,30 @@ while value lt 2
     alterparam t_edge = 1u
 
     setplot const
-    if $flip_now
-      let lost = mid
-    else
-      let kept = mid
+    if trials = 0
+      set above = "$&above"
+      if value = 0
+        echo $value $above $flip_now > above.dat
+      else
+        echo $value $above $flip_now >> above.dat
+      end
     end
+    if $flip_now
+      if mid lt 64
+        let lost = mid
+      end
+    else
+      if mid lt kept
+        let kept = mid
+      end
+    end
+    let trials = trials + 1
   end
   let hold_mv = 6.25 * (lost + (lost lt 0))
   if value = 0
-    echo "hold0_mv = $&hold_mv"
+    echo "hold0_est_mv = $&hold_mv"
   else
-    echo "hold1_mv = $&hold_mv"
+    echo "hold1_est_mv = $&hold_mv"
   end
   let value = value + 1
 end

@@ -98,17 +98,71 @@ def test_retention_ladders_must_match():
         butterfly.retention(hold_q, hold_qb[hold_qb[:, 3] < 0.3])
 
 
+# check trials above retention
+
+def test_trial_codes():
+    # 58.4 mV lies in code 10 (56.25 to 62.5 mV), and a voltage on the grid is its own code.
+    assert butterfly.trial_code(0.0584) == 12
+    assert butterfly.trial_code(0.0375) == 8
+    assert butterfly.trial_code(0.02) == 6
+
+
+def test_codes_for_the_deck(tmp_path):
+    # The weak value is lost near 234 mV, code 37.4, and the strong one holds at the ladder's 20 mV.
+    ladder(tmp_path, 0.234)
+    butterfly.write_codes(tmp_path)
+    assert (tmp_path / "above_codes.ngs").read_text().splitlines() == [
+        "*ng_script", "set above_code0 = 40", "set above_code1 = 6"]
+
+
+def test_codes_from_garbled_tables_leave_no_file(tmp_path):
+    ladder(tmp_path, 0.234)
+    butterfly.write_codes(tmp_path)
+    path = tmp_path / "hold_force_q.dat"
+    path.write_text(path.read_text().replace("e", "x", 1))
+    with pytest.raises(butterfly.SimulationFailed):
+        butterfly.write_codes(tmp_path)
+    assert not (tmp_path / "above_codes.ngs").exists()
+
+
+def test_count_of_losses(tmp_path):
+    path = tmp_path / "above.dat"
+    path.write_text("0 40 1\n1 6 1\n")
+    assert butterfly.lost_above(path, [40, 6]) == 2
+    path.write_text("0 40 0\n1 6 0\n")
+    assert butterfly.lost_above(path, [40, 6]) == 0
+
+
+@pytest.mark.parametrize("record", [
+    "",
+    "0 40 0\n",
+    "0 40 0\n1 7 0\n",
+    "1 6 0\n0 40 0\n",
+    "0 40 0\n1 6 2\n",
+    "0 40 0\n1 6 0.5\n",
+    "0 40 0\n1 6\n",
+    "0 40 0\n1 6 0\n1 6 0\n",
+])
+def test_garbled_trial_record_fails(tmp_path, record):
+    path = tmp_path / "above.dat"
+    path.write_text(record)
+    with pytest.raises(butterfly.SimulationFailed):
+        butterfly.lost_above(path, [40, 6])
+
+
 # whole run
 
 def run(folder):
     return subprocess.run([sys.executable, str(BENCH / "butterfly.py"), str(folder)], capture_output=True, text=True)
 
 
-def full_run(folder, lost_at=0.42):
+def full_run(folder, lost_at=0.42, outcomes=(0, 0)):
     force_q, force_qb = sweeps(1.62, 0.7, 0.8, step=5e-3)
     write(folder, "read_force_q.dat", force_q)
     write(folder, "read_force_qb.dat", force_qb)
-    ladder(folder, lost_at)
+    codes = [butterfly.trial_code(drv) for drv in butterfly.retention(*ladder(folder, lost_at))]
+    trials = [f"{value} {code} {lost}" for value, (code, lost) in enumerate(zip(codes, outcomes))]
+    (folder / "above.dat").write_text("\n".join(trials) + "\n")
 
 
 def figures(output):
@@ -124,6 +178,14 @@ def test_prints_figures(tmp_path):
     assert values["drv0_mv"] == pytest.approx(237, abs=4)
     assert values["drv1_mv"] == pytest.approx(20)
     assert values["retains"] == 1
+    assert values["lost_above_drv"] == 0
+
+
+def test_prints_losses_above_retention(tmp_path):
+    full_run(tmp_path, lost_at=0.234, outcomes=(0, 1))
+    result = run(tmp_path)
+    assert result.returncode == 0, result.stderr
+    assert figures(result.stdout)["lost_above_drv"] == 1
 
 
 def test_weak_cell_does_not_retain(tmp_path):
@@ -136,6 +198,22 @@ def test_weak_cell_does_not_retain(tmp_path):
 def test_missing_table_fails(tmp_path):
     full_run(tmp_path)
     (tmp_path / "read_force_qb.dat").unlink()
+    result = run(tmp_path)
+    assert result.returncode != 0
+    assert result.stdout == ""
+
+
+def test_missing_trial_record_fails(tmp_path):
+    full_run(tmp_path)
+    (tmp_path / "above.dat").unlink()
+    result = run(tmp_path)
+    assert result.returncode != 0
+    assert result.stdout == ""
+
+
+def test_trial_at_another_code_fails(tmp_path):
+    full_run(tmp_path, lost_at=0.234)
+    (tmp_path / "above.dat").write_text("0 39 0\n1 6 0\n")
     result = run(tmp_path)
     assert result.returncode != 0
     assert result.stdout == ""

@@ -5,8 +5,8 @@ Each row is a failing case found in the plan or later, with its severity, the fi
 the test or run that covers it. Bench names are those of ``signoff/nencell.toml``. The first nine rows come from
 the review of the plan before any design work. Rows 10 to 12 come from a second reading of the plan. Nothing in
 either review was simulated. The cases were worked by hand from the specification and the plan. Rows 19 to 24
-come from the reviews of the first landing and of the work after it (nencell design review of the plan,
-sections Review of the first landing and Review of the stalled work, findings 10, 18, 20, 22, 23 and 24).
+and 26 come from the reviews of the first landing and of the work after it (nencell design review of the plan,
+sections Review of the first landing and Review of the stalled work, findings 10, 18, 20, 22, 23, 24 and 21).
 
 .. list-table::
    :header-rows: 1
@@ -39,7 +39,7 @@ sections Review of the first landing and Review of the stalled work, findings 10
      - Breaks agreement, and grading at cold
      - Programmable hold; a flip-time run on the cell; the characterisation of the graded row and the model use the
        retention that a cell shows for the run's own hold and bias.
-     - ``cell_mc`` short-hold retention (``hold0_mv``, ``hold1_mv``); flip-time record; ``macro``
+     - ``cell_mc`` short-hold retention (``hold0_est_mv``, ``hold1_est_mv``); flip-time record; ``macro``
        characterisation
    * - 4
      - About 200 flops clocked at 20 MHz draw about 100 uA against the 40 uA grading-current row.
@@ -153,7 +153,7 @@ sections Review of the first landing and Review of the stalled work, findings 10
        trtol=1 as well. The macro run's power-up deck, staircases and macro deck run at them too (row 21).
      - ``cell_mc`` at every corner in CI. At ss, 20 samples, each trial's outcome at all 64 codes equalled that
        of a reference run with abstol, reltol and every step halved (scratch runs, 2026-12-25); the DC figures
-       and the retention row did not change
+       and the retention row did not change. The project row ``lost_above_drv`` (row 26)
    * - 20
      - CI took 72 to 82 minutes on 8 cores and about 430 CPU-minutes. The ten macro runs came last because
        signoff starts runs in row order, and the accuracy bench's transient staircase costs 76 to 105 s a run.
@@ -202,3 +202,13 @@ sections Review of the first landing and Review of the stalled work, findings 10
        and says so in its output. The dependence on earlier steps stays open with the function row.
      - ``macro`` at sf (``signoff sim``, 2026-12-25, Design failures, Bounded staircase broken at sf); unit test
        ``test_a_broken_bound_falls_back_to_the_full_staircase``; open item function
+   * - 26
+     - A scan of all 64 codes in every cell_mc run, to bound the short-hold grade against the DC retention
+       voltage, would cost about ten times a run.
+     - Would break the CI budget
+     - Each value gets one short-hold trial two codes above its DC retention code (the voltage rounded up to
+       the code grid), where it must be kept. A loss there is an error of the bench or the restore. The trial's
+       outcome also bounds the bisection, so a run costs about the same as before.
+     - Project row ``lost_above_drv`` at every corner; unit tests in ``test_butterfly.py``. Missed at tt, ff,
+       sf and fs in scratch runs of 20 samples (2026-12-25), where every lost value took its DC retention
+       voltage from a lone stable point within 3 mV of balance; open item lost_above_drv

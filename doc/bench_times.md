@@ -137,3 +137,12 @@ the decks of CI's ss samples 1, 7 and 13, run twice each by hand with and withou
 machine (10:45 UTC), took 3.3 to 4.3 s and 3.4 to 4.7 s of CPU with the same printed figures. So a run costs
 about 4 s at ss against the 2.7 allowed.
 
+
+Each value now gets one check trial two codes above its DC retention code (lost_above_drv) before its
+bisection, and the trial's outcome bounds the bisection. On ss, sample 1, a run thus takes 8 short-hold trials
+in place of 12. The deck calls butterfly.py once for the trial codes, which costs about 0.3 CPU-s, mostly
+Python and numpy starting. The decks of ss samples 1, 9 and 18 (from `signoff sim ... cell_mc --corner ss
+--samples 20 -j 2`, 2026-12-25, schematic), run three times each by hand on a machine shared at a load of 7 to
+9, took 2.97 CPU-s before and 3.05 after on average, with the Python call. Over the whole scratch run of 20
+samples, with post-processing and signoff's own work, the CPU went from 61.0 to 65.1 s (3.05 and 3.26 s a
+run). The estimates hold0_est_mv and hold1_est_mv equalled the old hold figures in all 20 samples.

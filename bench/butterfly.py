@@ -14,7 +14,7 @@ import numpy as np  # noqa: E402
 COLUMNS = 4
 MIN_ROWS = 10
 BOUND_V = 0.4
-CENTRE_V = 1e-3
+HELD_V = 0.02
 CODE_V = 0.4 / 64
 CODES_ABOVE = 2
 CODES_FILE = "above_codes.ngs"
@@ -76,6 +76,8 @@ def gap(force_q, force_qb):
 
 def _crossings(c, s):
     nonzero = np.nonzero(s)[0]
+    if len(nonzero) < 2 or s[nonzero[0]] > 0 or s[nonzero[-1]] < 0:
+        raise SimulationFailed("the gap between the curves does not run from below zero to above it")
     rising, falling = [], []
     for left, right in zip(nonzero[:-1], nonzero[1:]):
         if np.sign(s[left]) == np.sign(s[right]):
@@ -86,16 +88,13 @@ def _crossings(c, s):
 
 
 def lobes(force_q, force_qb):
-    """Return (lobe0, lobe1, holds0, holds1) in volts.
+    """Return (lobe0, lobe1, stable), the lobes in volts and q - qb at each stable point.
 
     lobe0 is the square in the lobe of q = 0 (upper left) and lobe1 that of q = 1. Both are zero unless the
-    cell has a metastable point. holds0 and holds1 say whether a stable point with that value exists. A lone
-    stable point within CENTRE_V of the diagonal q = qb holds neither value.
+    cell has a metastable point.
     """
     c, s = gap(force_q, force_qb)
     rising, falling = _crossings(c, s)
-    holds0 = any(where < -CENTRE_V for where in rising)
-    holds1 = any(where > CENTRE_V for where in rising)
     best = (0.0, 0.0)
     for meta in falling:
         left = s[c < meta]
@@ -103,7 +102,17 @@ def lobes(force_q, force_qb):
         pair = (max(left.max(initial=0.0), 0.0), max(right.max(initial=0.0), 0.0))
         if min(pair) > min(best):
             best = pair
-    return best[0], best[1], holds0, holds1
+    return best[0], best[1], rising
+
+
+def bistable(stable):
+    """Whether the cell keeps both values: a stable point on each side, each more than HELD_V from balance.
+
+    A monostable cell keeps neither value, whichever side its lone stable point lies on. The restore after a
+    hold resolved cells left 1 to 4 mV from balance either way, so a point that close is no value. No bistable
+    level of 100 samples at the five corners had a stable point nearer than 34 mV, so 20 mV costs no cell.
+    """
+    return min(stable) < -HELD_V and max(stable) > HELD_V
 
 
 def split_by_supply(table):
@@ -111,12 +120,18 @@ def split_by_supply(table):
     return {level: table[supply == level] for level in np.unique(supply)}
 
 
-def retention(hold_q, hold_qb):
-    """DC retention voltage of each stored value from hold butterflies at a ladder of VARR levels.
+def _spans(forced, level, name):
+    if forced.min() >= 0 or forced.max() <= level:
+        raise SimulationFailed(f"{name} at {level} V: the forced node does not span 0 to VARR")
 
-    The answer for a value is the VARR below which it has no stable point. Between two ladder levels it is
-    extrapolated from the shrinking lobe. A value held at the lowest level reports that level, and one lost
-    at the highest reports the highest, so both are bounds.
+
+def retention(hold_q, hold_qb):
+    """DC retention voltage of the cell from hold butterflies at a ladder of VARR levels.
+
+    A level retains a value only where the cell is bistable there (see bistable), so one voltage serves both
+    values. Between two ladder levels it is extrapolated to where the first of the shrinking lobes closes. A
+    cell bistable at the lowest level reports that level, and one monostable at the highest reports the
+    highest, so both are bounds.
     """
     by_q = split_by_supply(hold_q)
     by_qb = split_by_supply(hold_qb)
@@ -125,36 +140,39 @@ def retention(hold_q, hold_qb):
     levels = sorted(by_q)
     if len(levels) < 3:
         raise SimulationFailed("too few VARR levels")
-    results = [lobes(by_q[level], by_qb[level]) for level in levels]
+    held, sizes = [], []
+    for level in levels:
+        _spans(by_q[level][:, 1], level, "q forced")
+        _spans(by_qb[level][:, 2], level, "qb forced")
+        lobe0, lobe1, stable = lobes(by_q[level], by_qb[level])
+        held.append(bistable(stable))
+        sizes.append((lobe0, lobe1))
 
-    answer = []
-    for value in (0, 1):
-        held = [result[2 + value] for result in results]
-        size = [result[value] for result in results]
-        first = len(levels)
-        while first > 0 and held[first - 1]:
-            first -= 1
-        if first == 0:
-            answer.append(levels[0])
-            continue
-        if first == len(levels):
-            answer.append(levels[-1])
-            continue
-        low, high = levels[first - 1], levels[first]
-        estimate = 0.5 * (low + high)
-        if first + 1 < len(levels) and 0 < size[first] < size[first + 1]:
-            slope = (size[first + 1] - size[first]) / (levels[first + 1] - high)
-            estimate = min(max(high - size[first] / slope, low), high)
-        answer.append(estimate)
-    return answer[0], answer[1]
+    first = len(levels)
+    while first > 0 and held[first - 1]:
+        first -= 1
+    if first == 0:
+        return levels[0]
+    if first == len(levels):
+        return levels[-1]
+    low, high = levels[first - 1], levels[first]
+    closes = []
+    if first + 1 < len(levels):
+        step = levels[first + 1] - high
+        for size, above in zip(sizes[first], sizes[first + 1]):
+            if 0 < size < above:
+                closes.append(high - size * step / (above - size))
+    if not closes:
+        return 0.5 * (low + high)
+    return min(max(max(closes), low), high)
 
 
 def trial_code(drv):
     """The DC retention voltage rounded up to the code grid, plus CODES_ABOVE.
 
-    A value lost at every level of the ladder has only a lower bound for its retention voltage, and is tried
-    above it all the same (up to code 82). A loss there counts, because the bench then has no retention
-    voltage to test the value against.
+    A cell monostable at every level of the ladder has only a lower bound for its retention voltage, and both
+    values are tried above it all the same (up to code 82). A loss there counts, because the bench then has no
+    retention voltage to test the value against.
     """
     return math.ceil(round(drv / CODE_V, 6)) + CODES_ABOVE
 
@@ -169,8 +187,8 @@ def write_codes(folder):
 
     # A stale file from an earlier run in this folder would let the deck go on at the old codes.
     (folder / CODES_FILE).unlink(missing_ok=True)
-    codes = [trial_code(drv) for drv in folder_retention(folder)]
-    lines = ["*ng_script"] + [f"set above_code{value} = {code}" for value, code in enumerate(codes)]
+    code = trial_code(folder_retention(folder))
+    lines = ["*ng_script"] + [f"set above_code{value} = {code}" for value in (0, 1)]
     (folder / CODES_FILE).write_text("\n".join(lines) + "\n")
 
 
@@ -202,12 +220,14 @@ def lost_above(path, codes):
 def main(folder):
     folder = pathlib.Path(folder)
     read = lobes(read_table(folder / "read_force_q.dat"), read_table(folder / "read_force_qb.dat"))
-    drv0, drv1 = folder_retention(folder)
-    lost = lost_above(folder / TRIALS_FILE, [trial_code(drv0), trial_code(drv1)])
+    drv = folder_retention(folder)
+    lost = lost_above(folder / TRIALS_FILE, [trial_code(drv)] * 2)
     print(f"rsnm_mv = {1e3 * min(read[0], read[1]):.3f}")
-    print(f"drv0_mv = {1e3 * drv0:.3f}")
-    print(f"drv1_mv = {1e3 * drv1:.3f}")
-    print(f"retains = {int(drv0 < BOUND_V and drv1 < BOUND_V)}")
+
+    # one voltage for both values, printed under the names the earlier records use
+    print(f"drv0_mv = {1e3 * drv:.3f}")
+    print(f"drv1_mv = {1e3 * drv:.3f}")
+    print(f"retains = {int(drv < BOUND_V)}")
     print(f"lost_above_drv = {lost}")
 
 

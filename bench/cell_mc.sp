@@ -94,11 +94,11 @@ while level le 0.5
 end
 unset appendwrite
 
-* codes of the check trials, from the DC retention voltages of the sweeps above
+* codes of the check trials, from the DC retention voltage of the sweeps above
 shell python3 $ROOT/bench/butterfly.py --codes .
 source above_codes.ngs
 
-* Short-hold retention. Each value first gets one check trial two codes above its DC retention code, where it
+* Short-hold retention. Each value first gets one check trial two codes above the DC retention code, where it
 * must be kept. A loss there is an error of the trial or its restore, which butterfly.py counts as
 * lost_above_drv. The trial's outcome then bounds a bisection for the highest code at which the value reads
 * back inverted, which is only an estimate because it assumes the outcome is monotonic in code.

@@ -211,4 +211,6 @@ sections Review of the first landing and Review of the stalled work, findings 10
        outcome also bounds the bisection, so a run costs about the same as before.
      - Project row ``lost_above_drv`` at every corner; unit tests in ``test_butterfly.py``. Missed at tt, ff,
        sf and fs in scratch runs of 20 samples (2026-12-25), where every lost value took its DC retention
-       voltage from a lone stable point within 3 mV of balance; open item lost_above_drv
+       voltage from a lone stable point within 3 mV of balance. With a value retained only where the cell is
+       bistable (Design failures, Retention read from a lone stable point) the same runs gave 0 at every
+       corner (2026-12-25, schematic)

@@ -146,3 +146,11 @@ Python and numpy starting. The decks of ss samples 1, 9 and 18 (from `signoff si
 9, took 2.97 CPU-s before and 3.05 after on average, with the Python call. Over the whole scratch run of 20
 samples, with post-processing and signoff's own work, the CPU went from 61.0 to 65.1 s (3.05 and 3.26 s a
 run). The estimates hold0_est_mv and hold1_est_mv equalled the old hold figures in all 20 samples.
+
+With a value retained only where the cell is bistable, both values share the weak value's retention voltage,
+so the strong value's check trial runs at a higher code and its bisection takes one or two trials more. Over
+20 samples at ss the decks ran 1,635 transients against 1,539 (three to a trial). The decks of ss samples 1, 9
+and 18 (scratch `signoff sim ... cell_mc --corner ss --samples 20 -j 2`, 2026-12-25, schematic), each run three
+times by hand beside the previous deck at a load of about 5.5, took 2.96 CPU-s on average against 2.72. The
+whole scratch run of 20 samples took 65.8 CPU-s (3.29 s a run) against 65.1 before. So a run still costs about
+4 s at ss, with every printed figure but drv0_mv and drv1_mv unchanged in all 20 samples.

@@ -104,6 +104,19 @@ points afresh and landed cells on their other state at 1.35 to 1.45 V (ss, both 
 abstol and reltol it follows each cell's state down to its fold. Only the highest fold is used, since a
 point solved afresh can only make a cell look weaker.
 
+**Retention read from a lone stable point.** cell_mc's DC retention read counted a value as held at any VARR
+level where the hold butterfly had a stable point more than 1 mV off balance on that value's side. Just below
+the cell's retention voltage the cell is monostable, and for some cells its one stable point, on the strong
+value's side, lay only 1.2 to 2.6 mV from balance. The strong value thus got a retention voltage far below the
+weak value's, and the check trial two codes above it lost the value in 1, 3, 2 and 3 of 20 samples at tt, ff,
+sf and fs (scratch `signoff sim signoff/nencell.toml cell_mc --corner C --samples 20 -j 2`, 2026-12-25,
+schematic). The cell ended the hold 1 to 4 mV from balance and the restore resolved it to the weak value. At
+tt, sample 5, this held for restore edges of 50 ns to 5 us, at abstol=1e-17 and reltol=1e-5, and with gear.
+A level now retains a value only where the cell is bistable, with a stable point on each side more than 20 mV
+from balance, so both values share the weak value's retention voltage. Rerun on the same 20 samples at each
+of the five corners, every sample kept both values in its check trials. Apart from lost_above_drv, only the
+strong value's retention voltage moved.
+
 **Bounded staircase broken at sf (fallback).** At the tolerances of a hold, the macro run at sf, -40 C, sample 2
 failed its own bound: the staircase of 0s from code 50 (four above the DC sweep's highest fold, 45.2 codes)
 found cell 15 losing its 0 at code 50 while it kept it at 45 to 49 (scratch `signoff sim`, 2026-12-25). The

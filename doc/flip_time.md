@@ -97,8 +97,8 @@ to the written value. Such a cell is still graded at its retention voltage, but 
 its band, which is why cell_mc's hold0_est_mv and hold1_est_mv are only estimates. The strong value was
 tried in run A at holds 7 to 12 and was lost only in sample 5, at codes up to 4 after 1.3 ms and up to 8 from
 5.1 ms. Between 40 and 60 mV that cell has a single stable point, on the side of the strong value but only
-about 3 mV from balance, and the restore resolves it to the weak value. cell_mc's check trial reports this
-case as lost_above_drv.
+about 3 mV from balance, and the restore resolves it to the weak value. cell_mc's check trial reported this
+case as lost_above_drv until its DC retention read counted a value held only where the cell is bistable.
 
 ## The hold at -40 C
 

@@ -5,8 +5,8 @@ Each row is a failing case found in the plan or later, with its severity, the fi
 the test or run that covers it. Bench names are those of ``signoff/nencell.toml``. The first nine rows come from
 the review of the plan before any design work. Rows 10 to 12 come from a second reading of the plan. Nothing in
 either review was simulated. The cases were worked by hand from the specification and the plan. Rows 19 to 24
-and 26 come from the reviews of the first landing and of the work after it (nencell design review of the plan,
-sections Review of the first landing and Review of the stalled work, findings 10, 18, 20, 22, 23, 24 and 21).
+and 26 to 27 come from the reviews of the first landing and of the work after it (nencell design review of the plan,
+sections Review of the first landing and Review of the stalled work, findings 10, 18, 20, 22, 23, 24, 21 and 12).
 
 .. list-table::
    :header-rows: 1
@@ -214,3 +214,15 @@ sections Review of the first landing and Review of the stalled work, findings 10
        voltage from a lone stable point within 3 mV of balance. With a value retained only where the cell is
        bistable (Design failures, Retention read from a lone stable point) the same runs gave 0 at every
        corner (2026-12-25, schematic)
+   * - 27
+     - The function row's fault count cannot fail on a wrong grade: a host with c0 and c1 swapped grades codes
+       21, 17 and 13 at 22, 18 and 14 and every outcome falls within one code of a change, a halved hold moves
+       the band by about a code, and a sense pulse dropped by a time-step reversal leaves sa_q at the last read
+       (finding 12).
+     - A row that cannot fail
+     - The count adds a fault for a hold whose mean VARR over its last 100 slow cycles is more than 8 mV from
+       code x 6.25 mV, for a hold whose length between the bypass edges is off by more than one slow cycle,
+       and for a count of sense-enable pulses at the sense amplifier that differs from the dry run's. The
+       swapped c0 and c1 still pass, because one code is inside 8 mV (open item grading_faults).
+     - Unit tests in ``test_score.py``; ``macro`` at tt, both samples (``signoff sim``, 2026-12-25, schematic):
+       0 of each, 80 sense pulses in each sample

@@ -137,12 +137,16 @@ def row_node(kind, column):
 # 1 pS on every junction would discharge the nodes faster than that, so it is lowered, as in the cell benches.
 # A hold also needs abstol=1e-16 and reltol=1e-4, or the restore of a cell left a few mV from balance is decided
 # by solver noise. Every deck that holds and restores the row sets them.
-OPTIONS = ".option klu gmin=1e-16 abstol=1e-16 reltol=1e-4"
+# Gear integration, because the trapezoidal rule rings on a held 0 node at the hold's 5 ms steps: at sf and
+# -40 C it swung by tens of mV and flipped a cell at a code where it is DC-stable (Design failures).
+OPTIONS = ".option klu gmin=1e-16 abstol=1e-16 reltol=1e-4 method=gear"
 
 # The macro deck also skips the evaluation of a device whose voltages moved less than the tolerances (bypass). At
 # these tolerances every record of both ss samples was the same with and without it, and it saves about a sixth
 # of the run (Bench times). At ngspice's default tolerances it changed records, so it goes only with these.
-MACRO_OPTIONS = OPTIONS + " bypass=1"
+# It keeps the trapezoidal rule, at the trtol of 1 that XSPICE sets: at sf, sample 2, gear gave the same reads
+# and records and cost 23% more (Design failures).
+MACRO_OPTIONS = ".option klu gmin=1e-16 abstol=1e-16 reltol=1e-4 bypass=1"
 
 # Steps of at most 1 ns where a cell may be left near its metastable point (the power-up ramp, and VARR coming
 # back to VDD). Larger steps let ngspice's integration hold a cell there, which no real cell does.

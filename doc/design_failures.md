@@ -127,6 +127,21 @@ codes, even at abstol=1e-16 and reltol=1e-4 (open, with the function row). A DC 
 is no better an estimate (above). The characterisation now runs the full staircase from code 63 wherever a
 bounded one breaks its bound, and says so in the run's output.
 
+**Trapezoidal ringing in the hold at -40 C.** The bounded staircase of 0s at sf, sample 2, lost cell 15's
+0 at its top code 50 (DC retention about 43 codes) and kept it at 45 to 49. Its 0 node did not stay at 0 V
+in the hold: at the hold's 5 ms steps the trapezoidal rule rang on it, from -30 mV to +53 mV in the first
+20 ms, until the cell flipped at 13 ms. At the next codes it swung by 5 to 20 mV and held. The cause is the
+integration method, not the tolerances. The same deck with `method=gear` kept the node within 0.01 mV of 0,
+every cell's outcome was monotonic in code, and cell 15 lost its 0 from code 44 down, next to its DC
+retention. With `trtol=1`, as ngspice sets it in a deck with XSPICE parts, the node still swung by up to
+8 mV. In the staircase of 1s of the same sample, gear moved cell 13's highest loss from 45 to 43 and made
+cell 1 monotonic (39 in place of 44 with a gap). The macro had kept cell 13's 1 at code 44 and lost it at
+40, so the one fault of that run came from the reference (hand runs of the decks of a scratch `signoff
+sim` at sf, both samples, 2026-12-25, schematic). Gear cost 155 and 149 s against 144 and 150 s a staircase.
+The staircases now integrate with gear. The macro deck keeps the trapezoidal rule at the trtol of 1 that
+XSPICE sets: rerun with gear, the macro deck of the same sample gave the same reads and records and took
+2,696 CPU-s against 2,192.
+
 **Staircase end lost to rounding.** With the staircases bounded, the one at sf, -40 C ends after 54 codes at
 about 270 s. The deck stopped 1 ns after its last sample, and the table prints time to about 1e-8 s there, so
 the last sample lay past the table's end and both sf runs failed (scratch `signoff sim`, 2026-12-25). The

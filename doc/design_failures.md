@@ -126,6 +126,8 @@ characterisation's outcome near a cell's limit still depends on the steps that c
 codes, even at abstol=1e-16 and reltol=1e-4 (open, with the function row). A DC sweep at those tolerances
 is no better an estimate (above). The characterisation now runs the full staircase from code 63 wherever a
 bounded one breaks its bound, and says so in the run's output.
+The cause was the integration method (Trapezoidal ringing in the hold at -40 C, below), and with gear the
+same bounded staircase kept cell 15's 0 down to code 45.
 
 **Trapezoidal ringing in the hold at -40 C.** The bounded staircase of 0s at sf, sample 2, lost cell 15's
 0 at its top code 50 (DC retention about 43 codes) and kept it at 45 to 49. Its 0 node did not stay at 0 V
@@ -141,6 +143,17 @@ sim` at sf, both samples, 2026-12-25, schematic). Gear cost 155 and 149 s agains
 The staircases now integrate with gear. The macro deck keeps the trapezoidal rule at the trtol of 1 that
 XSPICE sets: rerun with gear, the macro deck of the same sample gave the same reads and records and took
 2,696 CPU-s against 2,192.
+
+**The characterisation's restore is not the macro's.** The characterisation brings VARR back to VDD with a
+forced linear edge of 50 ns through 100 Ohm (10, 50 and 90% at 5, 25 and 45 ns). The macro brings it back
+through the bypass into the whole array and the regulator's output. Read from the sense line of the macro run
+at sf, sample 2, its edge after the holds at codes 44 and 40 reaches 10% at 5 ns, 50% at 19 ns and 90% at 58
+to 60 ns, so it starts faster and ends slower. Both staircases of that sample were run again with gear and
+with every forced edge replaced by the macro's measured one (scaled from the hold's level to VDD). Every
+outcome that a grade uses was the same. Only cell 13's loss of its power-up value 0 moved, from code 12 to
+18, where the cell has collapsed and the restore sets it as a power-up would (hand runs, 2026-12-25,
+schematic). So the forced edge stays. The one fault of that sample came from trapezoidal ringing in the
+reference (above), not from the edge.
 
 **Staircase end lost to rounding.** With the staircases bounded, the one at sf, -40 C ends after 54 codes at
 about 270 s. The deck stopped 1 ns after its last sample, and the table prints time to about 1e-8 s there, so

@@ -48,7 +48,7 @@ def spice_number(text):
 
 def hold_table(path=ROOT / "bench" / "hold.spice"):
     """Time from the opening of the bypass to its closing (settle and hold) by temperature, as the cell benches
-    use it. The macro run slows its clock while the bypass is open, so that this takes the sequencer's cycles."""
+    use it. The macro run slows its clock in a grade's settle and hold, so that this takes the sequencer's cycles."""
     values = {name: spice_number(value) for name, value in re.findall(r"(\w+)\s*=\s*(\S+)", pathlib.Path(path).read_text())}
     try:
         return {values[name]: values[f"hold_{name}"] for name in ("cold", "room", "hot")}
@@ -93,7 +93,7 @@ def corner_from_environment(environment=os.environ):
 
 
 def max_step(slow):
-    """Largest time step of every deck: a fifth of a slow clock cycle, a thousandth of the dwell. A cell held just
+    """Largest time step of the decks that hold: a fifth of a slow clock cycle, a thousandth of the dwell. A cell held just
     below its retention limit drifts slowly and its outcome after the restore depends on where the drift has got
     to. Characterised with steps of a fiftieth of the dwell, cells at fs and 85 C lost their value a code away from
     the macro's deck; in scratch runs the outcomes did not change between steps of 1 us and 0.2 us (see the
@@ -208,28 +208,40 @@ def pwl(name, node, points):
     return f"{name} {node} 0 pwl(" + " ".join(f"{time:.15g} {level:.6g}" for time, level in points) + ")"
 
 
-def powerup_times(slow):
-    """End of the clear, end of the ramp and the sampling time of a power-up with the clock slowed."""
-    clear_end = CLEAR * slow
-    ramp_end = clear_end + CODES * 2 ** RAMP * slow
+def powerup_times():
+    """End of the clear, end of the ramp and the sampling time of a power-up, all on the 20 MHz clock."""
+    clear_end = CLEAR * CYCLE
+    ramp_end = clear_end + CODES * 2 ** RAMP * CYCLE
     return clear_end, ramp_end, ramp_end + RISE + RESTORE * CYCLE
 
 
-def powerup_deck(corner, slow):
-    clear_end, ramp_end, end = powerup_times(slow)
-    top = (CODES - 1) * corner.lsb
-    lines = row_deck_head(corner, "nencell macro: power-up of the graded row with VARR forced")
-    lines += [f"v_wl_in src_wl_in 0 pwl(0 {corner.vdd} {clear_end:.15g} {corner.vdd} {clear_end + 1e-9:.15g} 0)", "r_wl_in src_wl_in in_wl_in 1k"]
-    # the DAC's staircase as the regulator follows it, one code a slow cycle, then the bypass
+def powerup_ramp(corner):
+    """VARR during the power-up's ramp as the regulator follows the DAC, then the bypass. A code that lasts longer
+    than STAIR_EDGE is a step of the staircase. Shorter codes merge into a straight ramp a code late."""
+    clear_end, ramp_end, _ = powerup_times()
+    dwell = 2 ** RAMP * CYCLE
+    edge = min(STAIR_EDGE, dwell)
     points = [(0, 0)]
     for code in range(1, CODES):
-        start = clear_end + code * 2 ** RAMP * slow
-        points += [(start, (code - 1) * corner.lsb), (start + STAIR_EDGE, code * corner.lsb)]
-    points += [(ramp_end, top), (ramp_end + RISE, corner.vdd)]
-    lines.append("vforce force 0 pwl(" + " ".join(f"{time:.15g} {level:.6g}" for time, level in points) + ")")
+        start = clear_end + code * dwell
+        points += [(start, (code - 1) * corner.lsb), (start + edge, code * corner.lsb)]
+    points += [(ramp_end, (CODES - 1) * corner.lsb), (ramp_end + RISE, corner.vdd)]
+    kept = [points[0]]
+    for time, level in points[1:]:
+        if time > kept[-1][0] * (1 + 1e-12):
+            kept.append((time, level))
+    return kept
+
+
+def powerup_deck(corner):
+    clear_end, ramp_end, end = powerup_times()
+    lines = row_deck_head(corner, "nencell macro: power-up of the graded row with VARR forced")
+    lines += [f"v_wl_in src_wl_in 0 pwl(0 {corner.vdd} {clear_end:.15g} {corner.vdd} {clear_end + 1e-9:.15g} 0)", "r_wl_in src_wl_in in_wl_in 1k"]
+    lines.append(pwl("vforce", "force", powerup_ramp(corner)))
     lines.append("rforce force varr 100")
     lines += fine_source([(ramp_end, ramp_end + RISE + FINE_AFTER_RISE)])
-    lines += [".control", "set num_threads=1", f"tran 10n {end:.15g} 0 {max_step(slow):.3g}"]
+    # The macro deck steps at least at every edge of its 20 MHz clock here, so this deck keeps to a fifth of a cycle.
+    lines += [".control", "set num_threads=1", f"tran 10n {end:.15g} 0 {max_step(CYCLE):.3g}"]
     lines += [f"meas tran pu{column} find v({row_node('q', column)}) at={end:.15g}" for column in range(COLUMNS)]
     lines += draw_lines("x1")
     lines += [".endc", ".end"]
@@ -536,6 +548,18 @@ class Timeline:
         closed = [time for time in closed if time > opened[0]]
         return list(zip(opened[1:], closed[1:]))
 
+    def slow_windows(self):
+        """(start, end) of each stretch of the slow clock."""
+        started, ended = self.edges("slow_clock", 1), self.edges("slow_clock", 0)
+        return list(zip(started, [time for time in ended if started and time > started[0]]))
+
+    def clock_fault(self):
+        """Why the slow clock does not span exactly the grade's settle and hold, or None."""
+        windows, holds = self.slow_windows(), self.holds()
+        if windows != holds:
+            return f"the slow clock ran over {windows}, the settles and holds over {holds}"
+        return None
+
 
 def host_arguments(codes):
     """Plusargs of the host: the row, the sweep and the sequencer's hold and ramp settings."""
@@ -551,6 +575,8 @@ def dry_run(vvp, codes, slow):
         raise SimulationFailed(f"the dry run of the host did not finish: {done.stdout[-300:]}{done.stderr[-300:]}")
     if len(Timeline(log).holds()) != len(codes):
         raise SimulationFailed(f"the dry run opened the bypass {len(Timeline(log).holds())} times for {len(codes)} codes")
+    if Timeline(log).clock_fault():
+        raise SimulationFailed(f"in the dry run {Timeline(log).clock_fault()}")
     return Timeline(log)
 
 
@@ -632,7 +658,7 @@ def macro_deck(corner, codes, slow, vvp, stop, state=()):
     # sequencer and host
     arguments = " ".join(f'"{argument}"' for argument in host_arguments(codes))
     lines.append(f'.model host d_cosim simulation="ivlng" sim_args=["./{vvp}" {arguments}]')
-    lines.append("ahost [clk sa_digital] [" + " ".join(f"d_{name}" for name in CONTROLS) + "] host")
+    lines.append("ahost [clk sa_digital] [" + " ".join(f"d_{name}" for name in CONTROLS) + " d_slow_clock] host")
     lines.append(f".model sense_bridge adc_bridge in_low={corner.vdd / 2} in_high={corner.vdd / 2}")
     lines.append("xsense_buffer sa_q 0 0 vdd vdd sa_buffered sky130_fd_sc_hd__buf_1")
     lines.append("asense [sa_buffered] [sa_digital] sense_bridge")
@@ -642,12 +668,15 @@ def macro_deck(corner, codes, slow, vvp, stop, state=()):
         lines.append(f".model {model} dac_bridge out_low=0 out_high={corner.vdd} out_undef={level} t_rise=0 t_fall=0")
         lines.append(f"a{model} [" + " ".join(f"d_{name}" for name in names) + "] [" + " ".join(f"a_{name}" for name in names) + f"] {model}")
 
-    # The clock runs at 20 MHz, and slower while the bypass is open, so that the settle and hold last long
-    # enough for cells to flip on leakage without millions of fast cycles.
+    # The clock runs at 20 MHz, and slower in a grade's settle and hold (the host's slow_clock), so that they
+    # last long enough for cells to flip on leakage without millions of fast cycles. The power-up reading keeps
+    # the fast clock, as on chip.
     low, high = 0.4 * corner.vdd, 0.6 * corner.vdd
+    lines.append("aslow_bridge [d_slow_clock] [a_slow_clock] control_bridge_low")
+    lines.append("rslow_clock a_slow_clock 0 1meg")
     lines.append(f".model clock_oscillator d_osc cntl_array=[0 {low:.4g} {high:.4g} {corner.vdd}] "
                  f"freq_array=[{1 / CYCLE:.6g} {1 / CYCLE:.6g} {1 / slow:.6g} {1 / slow:.6g}]")
-    lines.append("aclock a_byp_b clk clock_oscillator")
+    lines.append("aclock a_slow_clock clk clock_oscillator")
 
     # After each closing of the bypass, a 500 MHz oscillator keeps ngspice's steps at 1 ns while cells left near
     # their metastable point resolve.
@@ -685,7 +714,7 @@ def window_minimum(times, values, begin, end):
     return min(inside + [sample(times, values, begin), sample(times, values, end)])
 
 
-def supply_figures(table, timeline, slow):
+def supply_figures(table, timeline):
     """VDD current in the middle of the clear, and VARR at the sense point at the end of each hold and at its
     lowest during each settle and hold."""
     current = table.get("i(vdd)", table.get("vdd#branch"))
@@ -693,7 +722,7 @@ def supply_figures(table, timeline, slow):
         raise SimulationFailed("the macro run wrote no VARR or VDD current")
     times, varr = table["time"], table["v(x1.vsense)"]
     ramp = timeline.edges("reg_en", 1)[0]
-    figures = {"idd_clear": -window_average(times, current, ramp - 0.9 * CLEAR * slow, ramp - 0.1 * CLEAR * slow)}
+    figures = {"idd_clear": -window_average(times, current, ramp - 0.9 * CLEAR * CYCLE, ramp - 0.1 * CLEAR * CYCLE)}
     for index, (opened, closed) in enumerate(timeline.holds()):
         figures[f"varr_hold{index}"] = sample(times, varr, closed - 2 * CYCLE)
         figures[f"varr_min{index}"] = window_minimum(times, varr, opened, closed)
@@ -748,7 +777,7 @@ def measures(text, names):
 
 
 def characterise(corner, slow):
-    text, _ = run_ngspice(corner, "powerup", powerup_deck(corner, slow))
+    text, _ = run_ngspice(corner, "powerup", powerup_deck(corner))
     levels = measures(text, [f"pu{column}" for column in range(COLUMNS)])
     bits = [int(levels[f"pu{column}"] > corner.vdd / 2) for column in range(COLUMNS)]
     probes = draws(text)
@@ -805,7 +834,9 @@ def grade(corner, codes, slow, row, probes):
     timeline = Timeline(log)
     if len(timeline.holds()) != len(codes):
         raise SimulationFailed(f"the macro run opened the bypass {len(timeline.holds())} times for {len(codes)} codes")
-    figures = supply_figures(read_table(corner.folder / "macro.txt"), timeline, slow)
+    if timeline.clock_fault():
+        raise SimulationFailed(f"in the macro run {timeline.clock_fault()}")
+    figures = supply_figures(read_table(corner.folder / "macro.txt"), timeline)
     reads = read_faults(log.reads)
     records, by_column = record_faults(log.records, codes, row)
     outcomes = outcome_faults(row, by_column, codes)

@@ -181,14 +181,17 @@ def test_other_powerup_bit_is_graded_against_the_other_value():
 # host lines
 
 HOST_TEXT = """HOST START row=0 start=21 stop=13 step=4 hold=0 ramp=0 checkerboard=1
+EDGE slow_clock=0 t=25ns
 EDGE byp_b=0 t=25ns
 READ addr=0x00 data=0 t=3800ns
 READ addr=0x01 data=z t=3900ns
 EDGE byp_b=1 t=6875ns
-EDGE reg_en=1 t=6981900ns
-EDGE byp_b=0 t=10181900ns
-EDGE byp_b=1 t=10211225ns
-EDGE byp_b=0 t=20186250ns
+EDGE reg_en=1 t=13875ns
+EDGE byp_b=0 t=17075ns
+EDGE slow_clock=1 t=21425ns
+EDGE byp_b=1 t=21425ns
+EDGE slow_clock=0 t=10021425ns
+EDGE byp_b=0 t=10021425ns
 REC addr=0x03 pu=1 code=17 unstable=0 t=40000000ns
 ERROR cmd=4 addr=0x00 refused t=100ns
 HOST DONE t=40223500ns
@@ -203,8 +206,17 @@ def test_host_lines():
     assert log.done == pytest.approx(40.2235e-3)
     assert len(log.errors) == 1
     timeline = macro.Timeline(log)
-    assert timeline.holds() == [(pytest.approx(10.211225e-3), pytest.approx(20.18625e-3))]
-    assert timeline.edges("reg_en", 1) == [pytest.approx(6.9819e-3)]
+    assert timeline.holds() == [(pytest.approx(21.425e-6), pytest.approx(10.021425e-3))]
+    assert timeline.edges("reg_en", 1) == [pytest.approx(13.875e-6)]
+    assert timeline.clock_fault() is None
+
+
+@pytest.mark.parametrize("old, new", [("EDGE slow_clock=1 t=21425ns", "EDGE slow_clock=1 t=6875ns"),
+                                      ("EDGE slow_clock=0 t=10021425ns", ""),
+                                      ("EDGE slow_clock=0 t=25ns", "EDGE slow_clock=1 t=6875ns\nEDGE slow_clock=0 t=17075ns")])
+def test_slow_clock_outside_the_hold_is_a_fault(old, new):
+    log = macro.parse_host(HOST_TEXT.replace(old, new))
+    assert macro.Timeline(log).clock_fault() is not None
 
 
 @pytest.mark.parametrize("line", ["READ addr=0x00 data=2 t=1ns", "REC addr=0x0g pu=1 code=3 unstable=0 t=1ns",
@@ -281,12 +293,13 @@ def test_window_minimum_in_either_order():
 
 
 def test_supply_figures_from_a_known_run():
-    log = macro.parse_host("EDGE byp_b=1 t=1000ns\nEDGE reg_en=1 t=3000ns\nEDGE byp_b=0 t=4000ns\n"
+    log = macro.parse_host("EDGE byp_b=1 t=500ns\nEDGE reg_en=1 t=3000ns\nEDGE byp_b=0 t=4000ns\n"
                            "EDGE byp_b=1 t=5000ns\nEDGE byp_b=0 t=9000ns\nHOST DONE t=9500ns\n")
-    times = [0.0, 2e-6, 5e-6, 6e-6, 8e-6, 1e-5]
+    # the clear is 40 cycles of 50 ns, from 1 us to the ramp at 3 us, and VDD's branch current is negative
+    # when the source delivers it
+    times = [0.0, 1e-6, 5e-6, 6e-6, 8e-6, 1e-5]
     table = {"time": times, "v(x1.vsense)": [1.8, 1.8, 1.8, 0.09, 0.1, 1.8], "vdd#branch": [-1e-6, -3e-6, -3e-6, -1e-6, -1e-6, -1e-6]}
-    slow = 25e-9   # the clear is 40 slow cycles, 1 us, before the ramp at 3 us
-    figures = macro.supply_figures(table, macro.Timeline(log), slow)
+    figures = macro.supply_figures(table, macro.Timeline(log))
     assert figures["idd_clear"] == pytest.approx(3e-6)
     assert figures["varr_min0"] == pytest.approx(0.09)
     assert figures["varr_hold0"] == pytest.approx(0.1 + (9e-6 - 1e-7 - 8e-6) / 2e-6 * 1.7)
@@ -295,7 +308,7 @@ def test_supply_figures_from_a_known_run():
 def test_supply_figures_need_both_waveforms():
     log = macro.parse_host("EDGE byp_b=1 t=1000ns\nEDGE reg_en=1 t=3000ns\nHOST DONE t=9500ns\n")
     with pytest.raises(macro.SimulationFailed):
-        macro.supply_figures({"time": [0.0, 1e-5], "v(x1.vsense)": [0.0, 0.0]}, macro.Timeline(log), 25e-9)
+        macro.supply_figures({"time": [0.0, 1e-5], "v(x1.vsense)": [0.0, 0.0]}, macro.Timeline(log))
 
 
 def test_reversals_are_counted_with_the_largest_step():
@@ -418,3 +431,50 @@ def test_a_broken_bound_falls_back_to_the_full_staircase(monkeypatch, tmp_path):
     row, _ = macro.characterise(corner, 1e-6)
     assert names == [("staircase0", 20), ("staircase1", 20), ("staircase1_full", 63)]
     assert row.tops == {0: 20, 1: 63}
+
+
+# power-up on the fast clock
+
+def corner_for_decks(tmp_path):
+    return macro.Corner("tt", 1.8, 27.0, 1.6, 10e-6, "", tmp_path, tmp_path / "header.spice", tmp_path / "netlist.spice")
+
+
+def test_powerup_runs_on_the_fast_clock():
+    clear_end, ramp_end, end = macro.powerup_times()
+    assert clear_end == pytest.approx(40 * 50e-9)
+    assert ramp_end - clear_end == pytest.approx(64 * 2 ** macro.RAMP * 50e-9)
+    assert end == pytest.approx(ramp_end + macro.RISE + 20 * 50e-9)
+
+
+def test_powerup_ramp_rises_a_code_a_cycle(tmp_path):
+    corner = corner_for_decks(tmp_path)
+    points = macro.powerup_ramp(corner)
+    times = [time for time, _ in points]
+    assert all(later > earlier for earlier, later in zip(times, times[1:]))
+    clear_end, ramp_end, _ = macro.powerup_times()
+    assert macro.sample(times, [level for _, level in points], clear_end) == 0
+    assert macro.sample(times, [level for _, level in points], ramp_end) == pytest.approx(63 * corner.lsb)
+    assert points[-1] == (pytest.approx(ramp_end + macro.RISE), corner.vdd)
+    deck = macro.powerup_deck(corner)
+    assert f"{clear_end + 1e-9:.15g} 0)" in deck
+
+
+def test_powerup_ramp_is_a_staircase_when_codes_are_long(tmp_path, monkeypatch):
+    monkeypatch.setattr(macro, "RAMP", 6)
+    corner = corner_for_decks(tmp_path)
+    points = macro.powerup_ramp(corner)
+    dwell = 64 * 50e-9
+    clear_end, _, _ = macro.powerup_times()
+    assert (pytest.approx(clear_end + 5 * dwell), pytest.approx(4 * corner.lsb)) in points
+    assert (pytest.approx(clear_end + 5 * dwell + macro.STAIR_EDGE), pytest.approx(5 * corner.lsb)) in points
+
+
+def test_macro_clock_slows_on_the_hosts_last_output(tmp_path):
+    corner = corner_for_decks(tmp_path)
+    deck = macro.macro_deck(corner, [21, 17, 13], 50e-6, "macro_host.vvp", 1e-3)
+    host = next(line for line in deck.split("\n") if line.startswith("ahost "))
+    assert host.endswith(" d_park d_slow_clock] host")
+    assert "aclock a_slow_clock clk clock_oscillator" in deck
+    assert "aslow_bridge [d_slow_clock] [a_slow_clock] control_bridge_low" in deck
+    # the fine steps after every closing of the bypass still key on byp_b
+    assert "afine_shot a_byp_b 0 0 fine_window fine_shot" in deck

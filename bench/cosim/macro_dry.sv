@@ -1,19 +1,16 @@
 `timescale 1ns / 1ps
 
 // Dry run of the macro host without ngspice, for the length of the macro run. The clock follows the macro
-// deck's oscillator: 20 MHz, and a half period of +slow/2 (ns) while the bypass is open, with the phase carried
-// over when the rate changes.
+// deck's oscillator: 20 MHz, and a half period of +slow/2 (ns) in a grade's settle and hold, with the phase
+// carried over when the rate changes.
 module macro_dry;
 
   logic clk = 1'b0;
   logic [28:0] array_controls;
   logic [10:0] supply_controls;
-  logic byp_b;
+  logic slow_clock;
 
-  macro_host host (.in({clk, 1'b0}), .array_controls, .supply_controls);
-
-  // supply_controls holds c0 .. c5, dac_en, reg_en, byp_b, bleed_en, park from bit 10 down
-  assign byp_b = supply_controls[2];
+  macro_host host (.in({clk, 1'b0}), .array_controls, .supply_controls, .slow_clock);
 
   real slow_ns = 50.0;
   real phase = 0.0;
@@ -23,10 +20,10 @@ module macro_dry;
 
   always begin
     started = $realtime;
-    half = (byp_b === 1'b1) ? slow_ns / 2.0 : 25.0;
+    half = (slow_clock === 1'b1) ? slow_ns / 2.0 : 25.0;
     fork : half_period
       #((1.0 - phase) * half) phase = 1.0;
-      @(byp_b) phase = phase + ($realtime - started) / half;
+      @(slow_clock) phase = phase + ($realtime - started) / half;
     join_any
     disable half_period;
     if (phase > 0.999999) begin

@@ -6,13 +6,16 @@
 // d_cosim maps each vector most significant bit first, so the controls are packed here in reverse: the
 // ngspice lists read in the analog top's port order,
 //   [clk sa_q] [wl0 .. wl15 sela0 .. sela3 selb0 .. selb3 pre_b clamp we wd sae_go
-//               c0 .. c5 dac_en reg_en byp_b bleed_en park]
+//               c0 .. c5 dac_en reg_en byp_b bleed_en park slow_clock]
+// slow_clock, last, is no port of the macro. It is high in a grade's settle and hold, where the macro deck
+// slows its clock.
 // Plusargs: +row +start +stop +step +hold +ramp as the sequencer's fields, +checkerboard=0 skips the
 // write and read, +finish ends the simulation after the grade (for a run without ngspice).
 module macro_host (
     input  logic [1:0]  in,
     output logic [28:0] array_controls,
-    output logic [10:0] supply_controls
+    output logic [10:0] supply_controls,
+    output logic        slow_clock
 );
 
   localparam logic [2:0] CMD_WRITE     = 3'd1;
@@ -64,6 +67,9 @@ module macro_host (
   assign array_controls  = {wl_ascending, sela_ascending, selb_ascending, pre_b, clamp, we, wd, sae_go};
   assign supply_controls = {code_ascending, dac_en, reg_en, byp_b, bleed_en, park};
 
+  // The sequencer's settle and hold are its HOLD phase, in which it gates its own clock.
+  assign slow_clock = sequencer.waiting;
+
   // Records
   always @(posedge clk)
     if (rec_valid)
@@ -89,6 +95,7 @@ module macro_host (
   // Supply edges, for the measurement windows of the macro deck
   always @(byp_b) $display("EDGE byp_b=%0d t=%0.0fns", byp_b, $realtime);
   always @(reg_en) $display("EDGE reg_en=%0d t=%0.0fns", reg_en, $realtime);
+  always @(slow_clock) $display("EDGE slow_clock=%0d t=%0.0fns", slow_clock, $realtime);
 
   initial begin
     void'($value$plusargs("row=%d", row));

@@ -29,8 +29,10 @@ COLUMNS = 16
 CODES = 64
 CYCLE = 50e-9
 
-# sequencer settings of the run, and its fixed times in cycles
-RAMP = 0
+# sequencer settings of the run, and its fixed times in cycles. The power-up ramp runs on the 20 MHz clock at
+# the shortest setting in use (51.2 us for 64 codes). At ramp = 0 the regulator, just enabled, does not lift VARR
+# at all within the 3.2 us ramp, and the closing bypass then decides the power-up bits.
+RAMP = 4
 HOLD = 0
 STEP = 4
 SETTLE = 100
@@ -696,15 +698,24 @@ def macro_deck(corner, codes, slow, vvp, stop, state=()):
     return "\n".join(lines) + "\n"
 
 
-def window_average(times, values, begin, end):
-    """Mean of a waveform over [begin, end], by the trapezoidal rule on its own points and the window's ends."""
+def window_level(times, values, begin, end):
+    """Steady level of a waveform over [begin, end]: the median of its time steps' means, each weighted by its time
+    inside the window.
+
+    Between events a branch current such as VDD's can ring from point to point with a constant amplitude far above
+    its level (the trapezoidal rule on a stiff node). Each step's mean is still the level, except the step in which
+    the ringing starts or stops, and a value interpolated inside a step is meaningless, so neither a plain average
+    nor the window's ends can be trusted."""
     if not times[0] <= begin < end <= times[-1]:
         raise SimulationFailed(f"window {begin:g} to {end:g} s lies outside the run")
-    points = [(begin, sample(times, values, begin))]
-    points += [(time, value) for time, value in zip(times, values) if begin < time < end]
-    points.append((end, sample(times, values, end)))
-    area = sum((b_time - a_time) * (a_value + b_value) / 2 for (a_time, a_value), (b_time, b_value) in zip(points, points[1:]))
-    return area / (end - begin)
+    steps = sorted(((a_value + b_value) / 2, min(b_time, end) - max(a_time, begin))
+                   for a_time, b_time, a_value, b_value in zip(times, times[1:], values, values[1:])
+                   if min(b_time, end) > max(a_time, begin))
+    half, counted = (end - begin) / 2, 0.0
+    for level, weight in steps:
+        counted += weight
+        if counted >= half * (1 - 1e-12):
+            return level
 
 
 def window_minimum(times, values, begin, end):
@@ -722,7 +733,7 @@ def supply_figures(table, timeline):
         raise SimulationFailed("the macro run wrote no VARR or VDD current")
     times, varr = table["time"], table["v(x1.vsense)"]
     ramp = timeline.edges("reg_en", 1)[0]
-    figures = {"idd_clear": -window_average(times, current, ramp - 0.9 * CLEAR * CYCLE, ramp - 0.1 * CLEAR * CYCLE)}
+    figures = {"idd_clear": -window_level(times, current, ramp - 0.9 * CLEAR * CYCLE, ramp - 0.1 * CLEAR * CYCLE)}
     for index, (opened, closed) in enumerate(timeline.holds()):
         figures[f"varr_hold{index}"] = sample(times, varr, closed - 2 * CYCLE)
         figures[f"varr_min{index}"] = window_minimum(times, varr, opened, closed)

@@ -275,14 +275,22 @@ def test_hold_time_is_interpolated_on_a_log_scale():
 
 # supply figures of a macro run
 
-def test_window_average_of_a_ramp_and_a_step():
+def test_window_level_of_a_ramp_and_a_step():
     times = [0.0, 1.0, 2.0, 3.0]
-    assert macro.window_average(times, [0.0, 1.0, 2.0, 3.0], 0.5, 2.5) == pytest.approx(1.5)
-    assert macro.window_average(times, [0.0, 0.0, 4.0, 4.0], 1.0, 3.0) == pytest.approx(3.0)
+    assert macro.window_level(times, [0.0, 1.0, 2.0, 3.0], 0.5, 2.5) == pytest.approx(1.5)
+    assert macro.window_level(times, [0.0, 0.0, 4.0, 4.0], 1.2, 3.0) == pytest.approx(4.0)
     with pytest.raises(macro.SimulationFailed):
-        macro.window_average(times, [0.0] * 4, 2.0, 4.0)
+        macro.window_level(times, [0.0] * 4, 2.0, 4.0)
     with pytest.raises(macro.SimulationFailed):
-        macro.window_average(times, [0.0] * 4, 2.0, 1.0)
+        macro.window_level(times, [0.0] * 4, 2.0, 1.0)
+
+
+def test_window_level_ignores_trapezoidal_ringing():
+    # a branch current of -2 uA ringing by 375 uA on growing steps, stopping inside the window, as VDD's in the
+    # clear of the macro run at tt, sample 1
+    times = [0.0, 0.1, 0.3, 0.7, 1.5, 2.2, 3.0]
+    values = [-2e-6 + 375e-6 * (-1) ** index for index in range(5)] + [-2e-6, -2e-6]
+    assert macro.window_level(times, values, 0.2, 2.8) == pytest.approx(-2e-6)
 
 
 def test_window_minimum_in_either_order():
@@ -446,7 +454,7 @@ def test_powerup_runs_on_the_fast_clock():
     assert end == pytest.approx(ramp_end + macro.RISE + 20 * 50e-9)
 
 
-def test_powerup_ramp_rises_a_code_a_cycle(tmp_path):
+def test_powerup_ramp_reaches_the_top_as_the_ramp_ends(tmp_path):
     corner = corner_for_decks(tmp_path)
     points = macro.powerup_ramp(corner)
     times = [time for time, _ in points]

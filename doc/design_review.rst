@@ -89,7 +89,7 @@ sections Review of the first landing and Review of the stalled work, findings 10
      - At -40 C with a short hold no cell may flip at any code, every record reads code 0, and the function row
        counts no fault. A VARR that never leaves VDD gives the same records.
      - A row that cannot fail
-     - The macro run slows its clock while the bypass is open, so that the settle and hold last 10 ms at 27 C,
+     - The macro run slows its clock in the settle and hold, so that they last 10 ms at 27 C,
        1 ms at 85 C and 5 s at -40 C, and the characterisation holds the row for the same time. The macro command
        counts a fault for a row that shows no flip, one that shows no hold, and every cell whose graded outcome
        differs from its characterisation outside one code of a change of that outcome.

@@ -53,8 +53,8 @@ the cell's restore. Decks now keep steps at 1 to 2 ns wherever a cell can be lef
 
 **Nothing flips in a short hold.** With holds of 5 to 80 us no cell lost its value at any code at 27 C: the
 high node stops near a PMOS threshold and then leaks away over milliseconds (flip-time note). The macro run
-therefore slows its clock while the bypass is open, so that the sequencer's 200 cycles of settle and hold last
-10 ms at 27 C, 1 ms at 85 C and 5 s at -40 C.
+therefore slows its clock in a grade's settle and hold, so that the sequencer's 200 cycles there last 10 ms at
+27 C, 1 ms at 85 C and 5 s at -40 C.
 
 **A floating bias node crashed ngspice.** The first characterisation deck had the bias current source on a
 node that nothing else loaded. With an .ic line ngspice died with a segmentation fault. The characterisation
@@ -68,7 +68,7 @@ port into 32 bits, so the host has two control vectors.
 
 **Clock made inside the Verilog host.** A clock generated in the host ran its slow half period out after the
 bypass closed, which added 25 us to every restore, and every rejected ngspice step was reported as a time
-reversal. The clock is now an ngspice oscillator controlled by the bypass signal. The shim still reports
+reversal. The clock is now an ngspice oscillator controlled by the host's slow_clock output. The shim still reports
 reversals of a few ns around fast edges, which the macro run counts and prints.
 
 **Characterisation steps too coarse for cells at their limit.** In CI's first full run the macro at fs, 85 C,
@@ -125,6 +125,45 @@ cells fold anywhere from 60 to 400 mV, each point of a .dc sweep starts afresh u
 and the loop with the DAC needed 65 to 250 Newton iterations a point with the Sparse solver (KLU failed).
 The best full sweep reached 39 of 54 codes at tt in 213 s. At code 63 of sf, sample 2, one DC point agreed
 with the transient within 1 uV. The transient staircase stays.
+
+**Power-up reading on the slow clock.** The macro deck's clock slowed whenever byp_b was high, and byp_b is high
+in the discharge, clear and ramp of the power-up reading as well as in a grade's settle and hold. The reading
+took 10.2 ms at 27 C against 10.2 us on chip, VARR sat near 0 V for milliseconds, and leakage alone erased the
+checkerboard, so a clear that never raised the wordlines would have passed. The host now puts out slow_clock,
+high only in the sequencer's HOLD phase (a grade's settle and hold), and the deck's oscillator follows it. The
+macro run checks that the slow stretches are exactly the holds, and its power-up deck runs on the 20 MHz clock.
+
+On the fast clock the ramp setting matters. At ramp = 0 (3.2 us) the regulator, just enabled, left VARR within
+1 mV of 0 V until the bypass closed, and the closing edge set the power-up bits. In a scratch deck at ramp = 4
+(51.2 us, the shortest setting in use) VARR stays near 0 V for about 14 us, jumps to 95 mV within 1.6 us and
+then follows the DAC a code late up to 390 mV (tt, sample 1, without the checkerboard). The macro run now uses
+ramp = 4, and the characterisation forces a straight ramp a code late.
+
+Run `signoff sim signoff/nencell.toml macro --corner tt --samples 2` on 2026-12-25 (schematic, ramp = 4): sample 1
+gave 0 faults, with power-up bits 1111001000110111 in both the macro and its characterisation. Sample 2 gave 4
+record faults and no other. The macro read 1000010111011101 where the characterisation has 0001010100011101
+(cells 0, 3, 8 and 9). The runs took 1,958 and 1,992 CPU-s (47,286 and 47,394 time points in the macro deck),
+against about 2,100 on the slow clock. A run of the same command at ramp = 0 gave 2 and 4 record faults. No
+other corner has been run on the fast power-up clock yet.
+
+The differences in sample 2 come from the end of the clear. When the 16 wordlines fall, they kick every storage
+node to about -220 mV, and on the fast clock the nodes are still at -60 to -110 mV, up to 30 mV apart within a
+cell, when VARR starts to rise 15 us later. In cells 3, 8 and 9 the higher node at that time is the one that
+wins in the macro (scratch deck without the checkerboard, sample 2). The characterisation's row of 16
+cells, with one wordline and one cell a bitline, kicks its nodes to only -142 mV. Replayed with the macro's own
+VARR, it still reads 1001010100011101 (only cell 0 follows the VARR's shape). The macro deck without the
+checkerboard read the same bits as the run, so remanence plays no part. This is open (function_tt).
+
+**Clear current read through trapezoidal ringing.** idd_clear_ua averaged VDD's branch current over the middle of
+the clear, with the window's ends interpolated. Between events that current rings from one time point to the
+next with a constant amplitude, which the trapezoidal rule leaves undamped on a stiff node. In the run at
+ramp = 0 above it rang by 0.38 and 2.5 mA around -2.0 uA, and the figure read -45 and +437 uA. A scratch deck of
+the clear on the slow clock at ss, -40 C, sample 1 (a header written by hand from the tt one, no checkerboard)
+rang by 4.1 mA at the default abstol and reltol and by 1.4 mA at abstol=1e-16 and reltol=1e-4, and the figure
+read -5.1 and +2.7 uA. Every step's mean there was -2.000 uA, except the step in which the ringing stopped. We
+take CI's figures at ss (-5.2 and -3.1 uA, and later 4.6 and 4.3 uA) for the same error. VDD delivers the
+current, so the figure's sign is positive, and its value is the 2 uA bias with some nA of leakage. The figure
+is now the time-weighted median of the step means in the window, and read 2.015 and 2.016 uA at tt.
 
 ## Sequencer and its netlist
 

@@ -69,6 +69,6 @@ typical cell within one code of its DC retention voltage. At -40 C the time must
 use 5 s (hold = 20, the longest that the sequencer takes, gives 5.2 s). At 85 C we use 1 ms (hold = 8, 1.3 ms). These three times are kept in
 bench/hold.spice, which cell_mc (hold0_mv and hold1_mv) and the macro run both read.
 
-The macro run cannot simulate millions of 50 ns cycles, so its clock slows while the bypass is open, and the
-sequencer's 100 cycles of t_settle and 100 of t_hold (hold = 0) then last the time above. Outside the hold the clock
-runs at 20 MHz.
+The macro run cannot simulate millions of 50 ns cycles, so its clock slows in a grade's settle and hold, and the
+sequencer's 100 cycles of t_settle and 100 of t_hold (hold = 0) then last the time above. Everywhere else, the
+power-up reading included, the clock runs at 20 MHz.

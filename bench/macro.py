@@ -95,11 +95,11 @@ def corner_from_environment(environment=os.environ):
 
 
 def max_step(slow):
-    """Largest time step of the decks that hold: a fifth of a slow clock cycle, a thousandth of the dwell. A cell held just
-    below its retention limit drifts slowly and its outcome after the restore depends on where the drift has got
-    to. Characterised with steps of a fiftieth of the dwell, cells at fs and 85 C lost their value a code away from
-    the macro's deck; in scratch runs the outcomes did not change between steps of 1 us and 0.2 us (see the
-    design failures)."""
+    """Largest time step of the decks that hold: a fifth of a slow clock cycle, a thousandth of the dwell. A cell
+    held just below its retention limit drifts slowly and its outcome after the restore depends on where the drift
+    has got to. Characterised with steps of a fiftieth of the dwell, cells at fs and 85 C lost their value a code
+    away from the macro's deck; in scratch runs the outcomes did not change between steps of 1 us and 0.2 us (see
+    the design failures)."""
     return slow / 5
 
 
@@ -242,7 +242,7 @@ def powerup_deck(corner):
     lines.append(pwl("vforce", "force", powerup_ramp(corner)))
     lines.append("rforce force varr 100")
     lines += fine_source([(ramp_end, ramp_end + RISE + FINE_AFTER_RISE)])
-    # The macro deck steps at least at every edge of its 20 MHz clock here, so this deck keeps to a fifth of a cycle.
+    # the power-up runs on the 20 MHz clock, so steps of at most a fifth of its cycle
     lines += [".control", "set num_threads=1", f"tran 10n {end:.15g} 0 {max_step(CYCLE):.3g}"]
     lines += [f"meas tran pu{column} find v({row_node('q', column)}) at={end:.15g}" for column in range(COLUMNS)]
     lines += draw_lines("x1")

@@ -86,6 +86,18 @@ class Timeline:
         closed = [time for time in closed if time > opened[0]]
         return list(zip(opened[1:], closed[1:]))
 
+    def slow_windows(self):
+        """(start, end) of each stretch of the slow clock."""
+        started, ended = self.edges("slow_clock", 1), self.edges("slow_clock", 0)
+        return list(zip(started, [time for time in ended if started and time > started[0]]))
+
+    def clock_fault(self):
+        """Why the slow clock does not span exactly the grade's settle and hold, or None."""
+        windows, holds = self.slow_windows(), self.holds()
+        if windows != holds:
+            return f"the slow clock ran over {windows}, the settles and holds over {holds}"
+        return None
+
 
 # reads and records
 

@@ -129,14 +129,22 @@ def test_hold_time_is_interpolated_on_a_log_scale():
 
 # supply figures of a macro run
 
-def test_window_average_of_a_ramp_and_a_step():
+def test_window_level_of_a_ramp_and_a_step():
     times = [0.0, 1.0, 2.0, 3.0]
-    assert macro.window_average(times, [0.0, 1.0, 2.0, 3.0], 0.5, 2.5) == pytest.approx(1.5)
-    assert macro.window_average(times, [0.0, 0.0, 4.0, 4.0], 1.0, 3.0) == pytest.approx(3.0)
+    assert macro.window_level(times, [0.0, 1.0, 2.0, 3.0], 0.5, 2.5) == pytest.approx(1.5)
+    assert macro.window_level(times, [0.0, 0.0, 4.0, 4.0], 1.2, 3.0) == pytest.approx(4.0)
     with pytest.raises(macro.SimulationFailed):
-        macro.window_average(times, [0.0] * 4, 2.0, 4.0)
+        macro.window_level(times, [0.0] * 4, 2.0, 4.0)
     with pytest.raises(macro.SimulationFailed):
-        macro.window_average(times, [0.0] * 4, 2.0, 1.0)
+        macro.window_level(times, [0.0] * 4, 2.0, 1.0)
+
+
+def test_window_level_ignores_trapezoidal_ringing():
+    # a branch current of -2 uA ringing by 375 uA on growing steps, stopping inside the window, as VDD's in the
+    # clear of the macro run at tt, sample 1
+    times = [0.0, 0.1, 0.3, 0.7, 1.5, 2.2, 3.0]
+    values = [-2e-6 + 375e-6 * (-1) ** index for index in range(5)] + [-2e-6, -2e-6]
+    assert macro.window_level(times, values, 0.2, 2.8) == pytest.approx(-2e-6)
 
 
 def test_window_minimum_in_either_order():
@@ -147,12 +155,13 @@ def test_window_minimum_in_either_order():
 
 
 def test_supply_figures_from_a_known_run():
-    log = macro.parse_host("EDGE byp_b=1 t=1000ns\nEDGE reg_en=1 t=3000ns\nEDGE byp_b=0 t=4000ns\n"
+    log = macro.parse_host("EDGE byp_b=1 t=500ns\nEDGE reg_en=1 t=3000ns\nEDGE byp_b=0 t=4000ns\n"
                            "EDGE byp_b=1 t=5000ns\nEDGE byp_b=0 t=9000ns\nHOST DONE t=9500ns\n")
-    times = [0.0, 2e-6, 5e-6, 6e-6, 8e-6, 1e-5]
+    # the clear is 40 cycles of 50 ns, from 1 us to the ramp at 3 us, and VDD's branch current is negative
+    # when the source delivers it
+    times = [0.0, 1e-6, 5e-6, 6e-6, 8e-6, 1e-5]
     table = {"time": times, "v(x1.vsense)": [1.8, 1.8, 1.8, 0.09, 0.1, 1.8], "vdd#branch": [-1e-6, -3e-6, -3e-6, -1e-6, -1e-6, -1e-6]}
-    slow = 25e-9   # the clear is 40 slow cycles, 1 us, before the ramp at 3 us
-    figures = macro.supply_figures(table, macro.Timeline(log), slow)
+    figures = macro.supply_figures(table, macro.Timeline(log))
     assert figures["idd_clear"] == pytest.approx(3e-6)
     assert figures["varr_min0"] == pytest.approx(0.09)
     assert figures["varr_hold0"] == pytest.approx(0.1 + (9e-6 - 1e-7 - 8e-6) / 2e-6 * 1.7)
@@ -161,7 +170,7 @@ def test_supply_figures_from_a_known_run():
 def test_supply_figures_need_both_waveforms():
     log = macro.parse_host("EDGE byp_b=1 t=1000ns\nEDGE reg_en=1 t=3000ns\nHOST DONE t=9500ns\n")
     with pytest.raises(macro.SimulationFailed):
-        macro.supply_figures({"time": [0.0, 1e-5], "v(x1.vsense)": [0.0, 0.0]}, macro.Timeline(log), 25e-9)
+        macro.supply_figures({"time": [0.0, 1e-5], "v(x1.vsense)": [0.0, 0.0]}, macro.Timeline(log))
 
 
 
@@ -267,3 +276,50 @@ def test_a_broken_bound_falls_back_to_the_full_staircase(monkeypatch, tmp_path):
     row, _ = macro.characterise(corner, 1e-6)
     assert names == [("staircase0", 20), ("staircase1", 20), ("staircase1_full", 63)]
     assert row.tops == {0: 20, 1: 63}
+
+
+# power-up on the fast clock
+
+def corner_for_decks(tmp_path):
+    return macro.Corner("tt", 1.8, 27.0, 1.6, 10e-6, "", tmp_path, tmp_path / "header.spice", tmp_path / "netlist.spice")
+
+
+def test_powerup_runs_on_the_fast_clock():
+    clear_end, ramp_end, end = macro.powerup_times()
+    assert clear_end == pytest.approx(40 * 50e-9)
+    assert ramp_end - clear_end == pytest.approx(64 * 2 ** macro.RAMP * 50e-9)
+    assert end == pytest.approx(ramp_end + macro.RISE + 20 * 50e-9)
+
+
+def test_powerup_ramp_reaches_the_top_as_the_ramp_ends(tmp_path):
+    corner = corner_for_decks(tmp_path)
+    points = macro.powerup_ramp(corner)
+    times = [time for time, _ in points]
+    assert all(later > earlier for earlier, later in zip(times, times[1:]))
+    clear_end, ramp_end, _ = macro.powerup_times()
+    assert macro.sample(times, [level for _, level in points], clear_end) == 0
+    assert macro.sample(times, [level for _, level in points], ramp_end) == pytest.approx(63 * corner.lsb)
+    assert points[-1] == (pytest.approx(ramp_end + macro.RISE), corner.vdd)
+    deck = macro.powerup_deck(corner)
+    assert f"{clear_end + 1e-9:.15g} 0)" in deck
+
+
+def test_powerup_ramp_is_a_staircase_when_codes_are_long(tmp_path, monkeypatch):
+    monkeypatch.setattr(macro, "RAMP", 6)
+    corner = corner_for_decks(tmp_path)
+    points = macro.powerup_ramp(corner)
+    dwell = 64 * 50e-9
+    clear_end, _, _ = macro.powerup_times()
+    assert (pytest.approx(clear_end + 5 * dwell), pytest.approx(4 * corner.lsb)) in points
+    assert (pytest.approx(clear_end + 5 * dwell + macro.STAIR_EDGE), pytest.approx(5 * corner.lsb)) in points
+
+
+def test_macro_clock_slows_on_the_hosts_last_output(tmp_path):
+    corner = corner_for_decks(tmp_path)
+    deck = macro.macro_deck(corner, [21, 17, 13], 50e-6, "macro_host.vvp", 1e-3)
+    host = next(line for line in deck.split("\n") if line.startswith("ahost "))
+    assert host.endswith(" d_park d_slow_clock] host")
+    assert "aclock a_slow_clock clk clock_oscillator" in deck
+    assert "aslow_bridge [d_slow_clock] [a_slow_clock] control_bridge_low" in deck
+    # the fine steps after every closing of the bypass still key on byp_b
+    assert "afine_shot a_byp_b 0 0 fine_window fine_shot" in deck

@@ -49,6 +49,16 @@ restores the row). At them the characterisation at sf, sample 2, still moved by 
 its staircase started from (Design failures, Bounded staircase broken at sf), so the reference itself is the
 next thing to mend.
 
+**Attempt 4: gear integration in the characterisation.** The one fault at sf, sample 2 (cell 13 kept its 1
+at code 44 in the macro, lost from 45 down in the characterisation) came from the reference. In the staircase
+decks the trapezoidal rule rang on the held 0 node at the hold's 5 ms steps, by tens of mV (Design failures,
+Trapezoidal ringing in the hold at -40 C). With `method=gear` the staircases of that sample lost cell 13's 1
+from code 43 down, which the macro's records at 44, 40 and 36 match, and no cell was out of order in code
+(hand runs, 2026-12-25). The macro deck gave the same reads and records with gear, so it keeps the
+trapezoidal rule. At tt and ss, sample 1 each, the characterisation with abstol, reltol and the largest step
+halved once more (5e-17, 5e-5 and a tenth of a slow cycle) gave every outcome of both staircases unchanged
+(hand runs of the decks of scratch `signoff sim` runs, 2026-12-25, schematic).
+
 ## CPU allowances (the plan's Benches and rows)
 
 Not rows of the specification but allowances of the plan: a macro run 25 CPU-minutes, accuracy 6 s a run,

@@ -132,6 +132,6 @@ run D shows is ample. At -40 C we use 5 s (hold = 20, the longest that the seque
 at ss grades a flip time for some cells, as above. These three times are kept in bench/hold.spice, which
 cell_mc (its short-hold trials) and the macro run both read.
 
-The macro run cannot simulate millions of 50 ns cycles, so its clock slows while the bypass is open, and the
-sequencer's 100 cycles of t_settle and 100 of t_hold (hold = 0) then last the time above. Outside the hold the clock
-runs at 20 MHz.
+The macro run cannot simulate millions of 50 ns cycles, so its clock slows in a grade's settle and hold, and the
+sequencer's 100 cycles of t_settle and 100 of t_hold (hold = 0) then last the time above. Everywhere else, the
+power-up reading included, the clock runs at 20 MHz.

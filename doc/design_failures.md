@@ -193,7 +193,15 @@ cell, when VARR starts to rise 15 us later. In cells 3, 8 and 9 the higher node 
 wins in the macro (scratch deck without the checkerboard, sample 2). The characterisation's row of 16
 cells, with one wordline and one cell a bitline, kicks its nodes to only -142 mV. Replayed with the macro's own
 VARR, it still reads 1001010100011101 (only cell 0 follows the VARR's shape). The macro deck without the
-checkerboard read the same bits as the run, so remanence plays no part. This is open (function_tt).
+checkerboard read the same bits as the run, so remanence plays no part.
+
+Both causes were then tried together on the same sample. A power-up deck that holds the whole array with its
+column periphery and 16 wordline drivers, array first so that every cell draws its macro mismatch, read
+1000010110011101 with the forced straight ramp (only cell 9 differs from the macro) and 1000010111011101, the
+macro's bits exactly, with the macro's own VARR replayed from its sense line. At sample 1 the same array deck
+with the forced ramp missed cell 15, where the one-row deck had matched (hand runs, 2026-12-25, schematic, 104
+to 144 CPU-s a deck against about 4 s). So the power-up reference needs the array and VARR as the regulator
+brings it up from its enable, not a forced ramp. Neither is in the bench yet (function_tt).
 
 **Clear current read through trapezoidal ringing.** idd_clear_ua averaged VDD's branch current over the middle of
 the clear, with the window's ends interpolated. Between events that current rings from one time point to the

@@ -57,8 +57,9 @@ from code 43 down, which the macro's records at 44, 40 and 36 match, and no cell
 (hand runs, 2026-12-25). The macro deck gave the same reads and records with gear, so it keeps the
 trapezoidal rule. At tt and ss, sample 1 each, the characterisation with abstol, reltol and the largest step
 halved once more (5e-17, 5e-5 and a tenth of a slow cycle) gave every outcome of both staircases unchanged
-(hand runs of the decks of scratch `signoff sim` runs, 2026-12-25, schematic). The macro deck of tt,
-sample 1, with the same three halved, gave the same reads and records at 2,354 CPU-s against 1,944. With gear
+(hand runs of the decks of scratch `signoff sim` runs, 2026-12-25, schematic). The macro decks of tt
+and ss, sample 1 each, with the same three halved, gave the same reads and records at 2,354 and 2,476 CPU-s
+against 1,944 and 2,091. With gear
 in the characterisation, both ss samples gave 0 faults (scratch `signoff sim`, 2026-12-25, 2,260 and 2,277
 CPU-s a run), and the ss staircases took 60 to 84 CPU-s against 128 to 136 s on the trapezoidal rule.
 

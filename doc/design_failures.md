@@ -201,7 +201,13 @@ column periphery and 16 wordline drivers, array first so that every cell draws i
 macro's bits exactly, with the macro's own VARR replayed from its sense line. At sample 1 the same array deck
 with the forced ramp missed cell 15, where the one-row deck had matched (hand runs, 2026-12-25, schematic, 104
 to 144 CPU-s a deck against about 4 s). So the power-up reference needs the array and VARR as the regulator
-brings it up from its enable, not a forced ramp. Neither is in the bench yet (function_tt).
+brings it up from its enable, not a forced ramp. A third deck held the whole analog top (array, column, wordline
+drivers, DAC and regulator) from the reset state, with every control of the power-up reading as a source that
+follows the sequencer's phases cycle by cycle through the same buffers. It read sample 2's 16 bits exactly and
+again missed cell 15 of sample 1, which it left firmly at 0 where the macro read 1, at 303 and 328 CPU-s a deck
+(hand runs, 2026-12-25, schematic). On the 20 MHz clock a power-up bit is set by the clear's kick and the
+regulator's start-up, not by retention, so the record check's premise that retention decides a cell's
+preference needs a second look as well. None of these decks is in the bench yet (function_tt).
 
 **Clear current read through trapezoidal ringing.** idd_clear_ua averaged VDD's branch current over the middle of
 the clear, with the window's ends interpolated. Between events that current rings from one time point to the

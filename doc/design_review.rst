@@ -5,8 +5,8 @@ Each row is a failing case found in the plan or later, with its severity, the fi
 the test or run that covers it. Bench names are those of ``signoff/nencell.toml``. The first nine rows come from
 the review of the plan before any design work. Rows 10 to 12 come from a second reading of the plan. Nothing in
 either review was simulated. The cases were worked by hand from the specification and the plan. Rows 19 to 24
-and 26 to 27 come from the reviews of the first landing and of the work after it (nencell design review of the plan,
-sections Review of the first landing and Review of the stalled work, findings 10, 18, 20, 22, 23, 24, 21 and 12).
+and 26 to 29 come from the reviews of the first landing and of the work after it (nencell design review of the plan,
+sections Review of the first landing and Review of the stalled work, findings 10, 18, 20, 22, 23, 24, 21, 12, 11 and 13).
 
 .. list-table::
    :header-rows: 1
@@ -168,9 +168,12 @@ sections Review of the first landing and Review of the stalled work, findings 10
      - The function row at cold cannot be trusted, met or not
      - Every deck of the macro run that holds and restores the row runs at abstol=1e-16 and reltol=1e-4, the
        macro deck with ``bypass=1`` as well, which left every record of both ss samples equal. CI on a clean
-       clone (2026-12-25, 09:18 UTC) gave 0 faults at tt, ss, ff and fs and 1 at sf, sample 2. At sf the characterisation still moves by up to four codes
-       with the code its staircase starts from (row 25), so the function row stays open.
-     - ``macro`` at every corner in CI (note Bench times); open items function and bench_cpu
+       clone (2026-12-25, 09:18 UTC) gave 0 faults at tt, ss, ff and fs and 1 at sf, sample 2. That fault and
+       the dependence on the staircase's first code (row 25) came from trapezoidal ringing on the held node, and
+       the characterisation now integrates with gear (row 28). Halving abstol, reltol and the largest step once
+       more changed no outcome of the characterisation or the macro deck at tt and ss, sample 1 each.
+     - ``macro`` at every corner in CI (note Bench times); hand runs of 2026-12-25 (note Attempts at missed
+       limits, function, attempt 4); open items function and bench_cpu
    * - 22
      - The macro deck's operating point fails gmin and source stepping, and the transient fallback takes about a
        minute of CPU and can leave latches metastable.
@@ -226,3 +229,28 @@ sections Review of the first landing and Review of the stalled work, findings 10
        swapped c0 and c1 still pass, because one code is inside 8 mV (open item grading_faults).
      - Unit tests in ``test_score.py``; ``macro`` at tt, both samples (``signoff sim``, 2026-12-25, schematic):
        0 of each, 80 sense pulses in each sample
+   * - 28
+     - The characterisation's restore is a forced 50 ns linear edge through 100 Ohm at trtol 7, while the macro
+       restores through the bypass into the array at trtol 1 (finding 11). At sf, sample 2, the macro kept cell
+       13's 1 at code 44 and the characterisation lost it from 45 down.
+     - Failed the function row at sf
+     - Read from the macro's sense line, its restore reaches 10, 50 and 90% at 5, 19 and 58 ns. Replaying that
+       edge in both staircases of the sample changed no outcome a grade uses, so the forced edge stays. The
+       fault came from trapezoidal ringing of the held 0 node in the characterisation, which swung it by tens of
+       mV, so the staircases integrate with gear, under which cell 13 is lost from code 43 down as the macro's
+       records show. The macro deck, with the same reads and records under gear, keeps the trapezoidal rule.
+     - Hand runs at sf, sample 2, 2026-12-25 (Design failures, Trapezoidal ringing in the hold at -40 C, and
+       The characterisation's restore is not the macro's); ``macro`` at ss, both samples, 0 faults (scratch
+       ``signoff sim``); open item restore_reference for the other corners
+   * - 29
+     - The macro run's clock slowed whenever the bypass was open, so the power-up reading took 10.2 ms at 27 C
+       against 10.2 us on chip and leakage alone erased the checkerboard: a clear that never raised the
+       wordlines would have passed (finding 13).
+     - A part that was never tested
+     - The host puts out slow_clock, high only in a grade's settle and hold, and the deck's clock follows it.
+       The power-up reading runs at 20 MHz with ramp = 4, and the run fails if the slow stretches are not
+       exactly the holds. On the fast clock the one-row power-up reference missed 4 bits at tt, sample 2: the
+       clear's kick and the regulator's start-up set the bits, and only a deck with the whole array and the
+       macro's own VARR read them all.
+     - ``macro`` at tt, both samples (scratch ``signoff sim``, 2026-12-25); unit tests of the deck's clock and the slow windows in
+       ``test_macro.py`` and ``test_score.py``; open item function_tt

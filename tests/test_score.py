@@ -256,3 +256,20 @@ def test_reversals_are_counted_with_the_largest_step():
     assert count == 2
     assert largest == pytest.approx(0.0070819 - 0.007077590795)
     assert score.reversals("Error: time reversal in Icarus Shim VPI\n") == (0, 0.0)
+
+
+# the slow clock against the holds
+
+def clock_log(slow_edges):
+    lines = ["EDGE byp_b=0 t=25ns", "EDGE byp_b=1 t=6875ns", "EDGE byp_b=0 t=65075ns",
+             "EDGE byp_b=1 t=70000ns", "EDGE byp_b=0 t=10070000ns"]
+    lines += [f"EDGE slow_clock={level} t={time}ns" for level, time in slow_edges]
+    return score.Timeline(score.parse_host("\n".join(lines + ["HOST DONE t=10080000ns"]) + "\n"))
+
+
+def test_slow_clock_only_in_the_holds():
+    assert clock_log([(0, 25), (1, 70000), (0, 10070000)]).clock_fault() is None
+    # slow over the power-up as well, or ending late
+    assert clock_log([(1, 6875), (0, 65075), (1, 70000), (0, 10070000)]).clock_fault()
+    assert clock_log([(1, 70000), (0, 10070050)]).clock_fault()
+    assert clock_log([]).clock_fault()

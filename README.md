@@ -72,9 +72,17 @@ and 70.6 mV and 130.3, 105.2 and 80.3 mV, and printed a VDD current during the c
 accuracy bench prints the OTA tail's source-drain voltage at code 63: 683 mV at tt, sample 1. CPU times of the
 benches at every corner and CI's wall time are in the note Bench times. The macro run's decks that hold
 and restore the row run at abstol=1e-16 and reltol=1e-4, without which the read-back after a hold at -40 C is
-set by solver noise. At sf the characterisation that the grade is judged against still moves by up to four
-codes with the code its staircase starts from (Design failures), which is where the one fault lies. The run also noted that an operating point of the
+set by solver noise. The one fault at sf came from trapezoidal ringing in the characterisation's hold (Design
+failures), so the characterisation's staircases have since moved to gear integration. The run also noted that an operating point of the
 cell_mc bench converged only through ngspice's transient fallback; that bench has not been looked at for it yet.
+
+Since that run the benches changed in four ways, and no CI run has been made on them yet. The characterisation
+integrates with gear. The macro run's clock slows only in a grade's settle and hold, so the power-up reading runs
+at 20 MHz with ramp = 4. The fault count adds held VARR off its code, holds of the wrong length and lost sense
+pulses. cell_mc adds lost_above_drv, a check trial two codes above each value's DC retention code, with a
+value retained only where the cell is bistable. Scratch `signoff sim` runs of 2026-12-25 (schematic) gave 0
+faults at ss in both samples before the clock moved, 0 and 4 record faults at tt after it (open item
+function_tt), and lost_above_drv = 0 in 20 samples at every corner.
 
 ## Tools
 

@@ -53,10 +53,15 @@ with six to eight runs sharing the machine's 8 cores.
 | the cuts and `bypass=1` in the macro deck | defaults | 1,130 and 1,139 s | 0 and 0 | as above |
 | the cuts, tolerances of a hold | 1e-16, 1e-4 | 2,473 and 2,506 s | 0 and 0 | 16, 12, 8 and 16, 12, 8 |
 | the cuts, tolerances of a hold and `bypass=1` | 1e-16, 1e-4 | 2,115 and 2,193 s | 0 and 0 | as above |
+| the same, staircases on gear (commit 1de79de) | 1e-16, 1e-4 | 2,260 and 2,277 s | 0 and 0 | 16, 12, 8 and 16, 12, 8 |
 
 In sample 1 as landed before, the decks took 5 s (power-up), 165 and 166 s (staircases) and 1,252 s (macro deck,
 with the transient operating point). As landed now they take 4 s (power-up), 4 and 4 s (DC retention sweeps),
 81 and 66 s (staircases), 7 s (reset state) and 1,170 s (macro deck).
+
+On gear (the last line) the ss staircases took 83.6 and 60.7 CPU-s in sample 1 and 70.0 and 60.2 s in sample
+2, and the macro deck 2,091 s in sample 1. The power-up deck at tt on the 20 MHz clock took 2.6 to 4.5 CPU-s
+(scratch `signoff sim` at tt, both samples, 2026-12-25).
 
 The cuts are these:
 

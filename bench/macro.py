@@ -714,7 +714,7 @@ def grade(corner, codes, slow, row, probes):
     count, largest = reversals(complaints)
 
     # held VARR, hold lengths and sense pulses
-    held = [window_average(table["time"], table["v(x1.vsense)"], max(opened, closed - hold_cycles() * slow), closed)
+    held = [window_level(table["time"], table["v(x1.vsense)"], max(opened, closed - hold_cycles() * slow), closed)
             for opened, closed in timeline.holds()]
     supply = varr_faults(held, codes, corner.lsb)
     lengths = hold_faults(timeline.holds(), codes, (SETTLE + hold_cycles()) * slow, slow)

@@ -223,7 +223,7 @@ sections Review of the first landing and Review of the stalled work, findings 10
        the band by about a code, and a sense pulse dropped by a time-step reversal leaves sa_q at the last read
        (finding 12).
      - A row that cannot fail
-     - The count adds a fault for a hold whose mean VARR over its last 100 slow cycles is more than 8 mV from
+     - The count adds a fault for a hold whose VARR level over its last 100 slow cycles is more than 8 mV from
        code x 6.25 mV, for a hold whose length between the bypass edges is off by more than one slow cycle,
        and for a count of sense-enable pulses at the sense amplifier that differs from the dry run's. The
        swapped c0 and c1 still pass, because one code is inside 8 mV (open item grading_faults).

@@ -76,13 +76,17 @@ set by solver noise. The one fault at sf came from trapezoidal ringing in the ch
 failures), so the characterisation's staircases have since moved to gear integration. The run also noted that an operating point of the
 cell_mc bench converged only through ngspice's transient fallback; that bench has not been looked at for it yet.
 
-Since that run the benches changed in four ways, and no CI run has been made on them yet. The characterisation
+Since that run the benches changed in four ways. The characterisation
 integrates with gear. The macro run's clock slows only in a grade's settle and hold, so the power-up reading runs
 at 20 MHz with ramp = 4. The fault count adds held VARR off its code, holds of the wrong length and lost sense
 pulses. cell_mc adds lost_above_drv, a check trial two codes above each value's DC retention code, with a
 value retained only where the cell is bistable. Scratch `signoff sim` runs of 2026-12-25 (schematic) gave 0
 faults at ss in both samples before the clock moved, 0 and 4 record faults at tt after it (open item
-function_tt), and lost_above_drv = 0 in 20 samples at every corner.
+function_tt), and lost_above_drv = 0 in 20 samples at every corner. CI on a clean clone of commit 651bdfc
+(2026-12-25, 14:49 to 15:56 UTC, 3,997 s of wall time) kept every met row above met, gave lost_above_drv = 0 in
+all 1,000 samples, and counted 0 faults at ss, ff and fs and 4 and 0 at tt, 4 and 5 at sf, each one a power-up
+bit read otherwise than the characterisation's. No grade outcome differed (open items function and
+function_tt).
 
 ## Tools
 

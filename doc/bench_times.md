@@ -30,6 +30,13 @@ so their rise against "before" (accuracy by 15 to 45% at a corner) is the machin
 large for one deck run twice (The macro run at sf, below). cell_mc's DC sweeps print no analysis time; its
 figure comes from hand runs (below).
 
+The latest CI on a clean clone (2026-12-25, 14:49 to 15:56 UTC, commit 651bdfc) printed "CI wall time: 3997 s"
+and SIGNOFF OPEN. Its macro runs, with the power-up reading on the 20 MHz clock and the staircases on gear, took
+1,653 and 1,758 CPU-s at tt, 1,917 and 1,925 at ss, 1,701 and 1,693 at ff, 2,115 and 2,028 at sf and 1,768 and
+1,744 at fs, 305 CPU-minutes in all against 250. Accuracy took 8,997 s of analysis time over its 100 runs (150
+CPU-minutes), settling 686 s, stability 268 s and read 67 s. With cell_mc at about 4 s a run, the simulations
+came to about 530 CPU-minutes against 400, and the wall time to 67 minutes against 60.
+
 "Before" is CI on a clean clone earlier on 2026-12-25 (04:33 to 05:30 UTC, commit ee3679c), with the macro
 run at ngspice's default abstol and reltol, which printed "CI wall time: 3376 s"; cell_mc's figure there is
 `signoff sim signoff/nencell.toml cell_mc --corner ss` timed with /usr/bin/time at 2 and 6 samples (10.7 and

@@ -261,17 +261,10 @@ def test_weak_cell_does_not_retain(tmp_path):
     assert values["retains"] == 0
 
 
-def test_missing_table_fails(tmp_path):
+@pytest.mark.parametrize("table", ["read_force_qb.dat", "above.dat"])
+def test_missing_table_fails(tmp_path, table):
     full_run(tmp_path)
-    (tmp_path / "read_force_qb.dat").unlink()
-    result = run(tmp_path)
-    assert result.returncode != 0
-    assert result.stdout == ""
-
-
-def test_missing_trial_record_fails(tmp_path):
-    full_run(tmp_path)
-    (tmp_path / "above.dat").unlink()
+    (tmp_path / table).unlink()
     result = run(tmp_path)
     assert result.returncode != 0
     assert result.stdout == ""

@@ -323,3 +323,24 @@ def test_macro_clock_slows_on_the_hosts_last_output(tmp_path):
     assert "aslow_bridge [d_slow_clock] [a_slow_clock] control_bridge_low" in deck
     # the fine steps after every closing of the bypass still key on byp_b
     assert "afine_shot a_byp_b 0 0 fine_window fine_shot" in deck
+
+
+# names that the run's Python reads but nothing defines
+
+@pytest.mark.parametrize("name", ["macro", "score"])
+def test_every_name_read_is_defined(name):
+    import ast
+    import builtins
+    import importlib
+    module = importlib.import_module(name)
+    tree = ast.parse(pathlib.Path(module.__file__).read_text())
+    bound = set(dir(module)) | set(dir(builtins))
+    for node in ast.walk(tree):
+        if isinstance(node, ast.Name) and isinstance(node.ctx, (ast.Store, ast.Del)):
+            bound.add(node.id)
+        elif isinstance(node, ast.arg):
+            bound.add(node.arg)
+        elif isinstance(node, ast.ExceptHandler) and node.name:
+            bound.add(node.name)
+    read = {node.id for node in ast.walk(tree) if isinstance(node, ast.Name) and isinstance(node.ctx, ast.Load)}
+    assert read - bound == set()

@@ -155,6 +155,12 @@ outcome that a grade uses was the same. Only cell 13's loss of its power-up valu
 schematic). So the forced edge stays. The one fault of that sample came from trapezoidal ringing in the
 reference (above), not from the edge.
 
+**A name lost in a merge.** When the scoring moved to its own module and the power-up clock changed beside
+it, the held-VARR average called a window function that the other change had replaced. The unit tests never
+reach the end of the macro run, so every macro run of a CI run on a clean clone (2026-12-25, commit d134153)
+crashed after its macro deck. The held VARR now uses the same window level as the clear current, and a unit
+test fails on any name that the run's Python reads but nothing defines (it fails on the old file).
+
 **Staircase end lost to rounding.** With the staircases bounded, the one at sf, -40 C ends after 54 codes at
 about 270 s. The deck stopped 1 ns after its last sample, and the table prints time to about 1e-8 s there, so
 the last sample lay past the table's end and both sf runs failed (scratch `signoff sim`, 2026-12-25). The

@@ -254,3 +254,11 @@ sections Review of the first landing and Review of the stalled work, findings 10
        macro's own VARR read them all.
      - ``macro`` at tt, both samples (scratch ``signoff sim``, 2026-12-25); unit tests of the deck's clock and the slow windows in
        ``test_macro.py`` and ``test_score.py``; open item function_tt
+   * - 30
+     - After the scoring and the power-up clock were merged, the macro run called a window function that no
+       longer existed, and every macro run of a clean-clone CI run crashed after its macro deck.
+     - No function figure at any corner
+     - The held VARR uses the window level of the clear current. A unit test fails on any name that the
+       macro run's Python reads but nothing defines.
+     - ``test_every_name_read_is_defined`` in ``test_macro.py`` (fails on the file before the fix); CI on a
+       clean clone of 651bdfc, 2026-12-25, schematic

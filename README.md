@@ -82,7 +82,7 @@ at 20 MHz with ramp = 4. The fault count adds held VARR off its code, holds of t
 pulses. cell_mc adds lost_above_drv, a check trial two codes above each value's DC retention code, with a
 value retained only where the cell is bistable. Scratch `signoff sim` runs of 2026-12-25 (schematic) gave 0
 faults at ss in both samples before the clock moved, 0 and 4 record faults at tt after it (open item
-function_tt), and lost_above_drv = 0 in 20 samples at every corner. CI on a clean clone of commit 651bdfc
+function_tt), and lost_above_drv = 0 in 20 samples at every corner. CI on a clean clone of commit 651bdfc (schematic)
 (2026-12-25, 14:49 to 15:56 UTC, 3,997 s of wall time) kept every met row above met, gave lost_above_drv = 0 in
 all 1,000 samples, and counted 0 faults at ss, ff and fs and 4 and 0 at tt, 4 and 5 at sf, each one a power-up
 bit read otherwise than the characterisation's. No grade outcome differed (open items function and

@@ -2,7 +2,7 @@
 .include ../cells/top/array.spice
 .option klu
 
-.param tstart=6u t1=12u step=2.5u tr=200p
+.param tstart=6u t1=16u step=2.5u tr=5n
 
 * supplies and references
 vdd vdd 0 {vdd}
@@ -92,7 +92,9 @@ rwl wl_s wl_off 1k
 * The array is written at VDD and VARR then steps down through the codes, as in grading. A DC
 * operating point at each code costs minutes here, because Newton stalls wherever a cell's state
 * folds near its retention voltage, so we read each code at the end of a 2.5 us step instead.
-* The loop settles a one-code step to well under 0.1 mV in that time.
+* Steps of up to 500 ns and 5 ns code edges read the same figures as 50 ns steps and 200 ps edges
+* within half of reltol x VARR, at well under half the CPU. The first code gets 10 us, since it
+* starts from VARR at VDD, and halving the 2.5 us step moved code 10 at ss by 0.28 mV.
 .ic v(xarr.q_0_0)={vdd} v(xarr.qb_0_0)={0} v(xarr.q_0_1)={0} v(xarr.qb_0_1)={vdd} v(xarr.q_0_2)={vdd} v(xarr.qb_0_2)={0} v(xarr.q_0_3)={0} v(xarr.qb_0_3)={vdd} v(xarr.q_0_4)={vdd} v(xarr.qb_0_4)={0} v(xarr.q_0_5)={0} v(xarr.qb_0_5)={vdd} v(xarr.q_0_6)={vdd} v(xarr.qb_0_6)={0} v(xarr.q_0_7)={0} v(xarr.qb_0_7)={vdd} v(xarr.q_0_8)={vdd} v(xarr.qb_0_8)={0} v(xarr.q_0_9)={0} v(xarr.qb_0_9)={vdd} v(xarr.q_0_10)={vdd} v(xarr.qb_0_10)={0} v(xarr.q_0_11)={0} v(xarr.qb_0_11)={vdd} v(xarr.q_0_12)={vdd} v(xarr.qb_0_12)={0} v(xarr.q_0_13)={0} v(xarr.qb_0_13)={vdd} v(xarr.q_0_14)={vdd} v(xarr.qb_0_14)={0} v(xarr.q_0_15)={0} v(xarr.qb_0_15)={vdd}
 .ic v(xarr.q_1_0)={0} v(xarr.qb_1_0)={vdd} v(xarr.q_1_1)={vdd} v(xarr.qb_1_1)={0} v(xarr.q_1_2)={0} v(xarr.qb_1_2)={vdd} v(xarr.q_1_3)={vdd} v(xarr.qb_1_3)={0} v(xarr.q_1_4)={0} v(xarr.qb_1_4)={vdd} v(xarr.q_1_5)={vdd} v(xarr.qb_1_5)={0} v(xarr.q_1_6)={0} v(xarr.qb_1_6)={vdd} v(xarr.q_1_7)={vdd} v(xarr.qb_1_7)={0} v(xarr.q_1_8)={0} v(xarr.qb_1_8)={vdd} v(xarr.q_1_9)={vdd} v(xarr.qb_1_9)={0} v(xarr.q_1_10)={0} v(xarr.qb_1_10)={vdd} v(xarr.q_1_11)={vdd} v(xarr.qb_1_11)={0} v(xarr.q_1_12)={0} v(xarr.qb_1_12)={vdd} v(xarr.q_1_13)={vdd} v(xarr.qb_1_13)={0} v(xarr.q_1_14)={0} v(xarr.qb_1_14)={vdd} v(xarr.q_1_15)={vdd} v(xarr.qb_1_15)={0}
 .ic v(xarr.q_2_0)={vdd} v(xarr.qb_2_0)={0} v(xarr.q_2_1)={0} v(xarr.qb_2_1)={vdd} v(xarr.q_2_2)={vdd} v(xarr.qb_2_2)={0} v(xarr.q_2_3)={0} v(xarr.qb_2_3)={vdd} v(xarr.q_2_4)={vdd} v(xarr.qb_2_4)={0} v(xarr.q_2_5)={0} v(xarr.qb_2_5)={vdd} v(xarr.q_2_6)={vdd} v(xarr.qb_2_6)={0} v(xarr.q_2_7)={0} v(xarr.qb_2_7)={vdd} v(xarr.q_2_8)={vdd} v(xarr.qb_2_8)={0} v(xarr.q_2_9)={0} v(xarr.qb_2_9)={vdd} v(xarr.q_2_10)={vdd} v(xarr.qb_2_10)={0} v(xarr.q_2_11)={0} v(xarr.qb_2_11)={vdd} v(xarr.q_2_12)={vdd} v(xarr.qb_2_12)={0} v(xarr.q_2_13)={0} v(xarr.qb_2_13)={vdd} v(xarr.q_2_14)={vdd} v(xarr.qb_2_14)={0} v(xarr.q_2_15)={0} v(xarr.qb_2_15)={vdd}
@@ -114,12 +116,12 @@ rwl wl_s wl_off 1k
 .control
 set num_threads=1
 save v(vsense_array) v(vdd) v(xreg.tail)
-tran 2n 144.5u 0 50n uic
+tran 2n 148.5u 0 500n uic
 
 let index = 0
 while index lt 54
   let code = 63 - index
-  let sample_time = 12u + index*2.5u - 10n
+  let sample_time = 16u + index*2.5u - 10n
   meas tran varr_code find v(vsense_array) at=$&sample_time
   let error_mv = (varr_code - code*6.25m)*1e3
   echo "code $&code"

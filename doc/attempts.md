@@ -104,6 +104,16 @@ Nodesets on the 841 storage and loop nodes make an iteration about 40 times dear
 takes 5 to 6.6 s, so 6 s a run is out of reach for this deck; a failed DC point also falls back to a
 transient operating point rather than stopping. Figure: 79 to 116 s a run on average at a corner (the two CI runs of 2026-12-25).
 
+**Accuracy, attempt 4: fewer time points in the staircase (landed).** Of the 3,749 points the transient took at
+ss, sample 1, about 2,900 were forced by its 50 ns largest step, and the matrix load took 78 of its 104 s. Steps of
+up to 500 ns, code edges of 5 ns instead of 200 ps and 10 us for the first code (which starts from VARR at VDD)
+took 1,063 points and 21.6 s. Against a reference with 50 ns steps and the same timing, every code moved by at
+most 0.11 mV, a third of reltol x VARR. Halving the 2.5 us step as well moved code 10 by 0.28 mV (not settled),
+steps of up to 1 us moved code 63 by 0.87 mV, and `bypass=1` saved nothing, so neither is used (hand runs at ss,
+sample 1, 2026-12-25). With `signoff sim` on 2026-12-25 the deck took 24 s a run at ss and 29 s at ff against 77 s
+at ff as before, both samples. The figures moved by at most 0.18 mV at ss (code 63 of sample 2, -2.44 to
+-2.62 mV, the worst of the row) and 0.07 mV at ff. Figure: about 25 s a run, against 6.
+
 **cell_mc, attempt 1: only what is read (landed).** The trials save q and qb after each `reset`, which drops
 the save list, and the post-processing reads the sweeps with numpy's BLAS on one thread (it started a thread a
 core at import). Python went from 0.81 to 0.29 CPU-s on CI's folder of ss, sample 1, with the same output (hand run,

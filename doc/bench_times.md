@@ -43,10 +43,11 @@ run at ngspice's default abstol and reltol, which printed "CI wall time: 3376 s"
 30.1 CPU-s, so about 4.9 s a run with its post-processing). CI on 2026-12-24 (10:03 to 11:15 UTC), before the
 macro rows came first, took about 430 CPU-minutes and 4,300 s of wall time.
 
-The accuracy bench is unchanged and over its allowance by about 18 times. Its transient staircase over codes
-63 to 10 holds each code 2.5 us with steps of at most 50 ns. Parsing the deck alone takes about 6 s, and a DC
-point at each code, which the allowance assumes, did not converge (Design failures, Accuracy as DC points;
-Attempts at missed limits, CPU allowances).
+The accuracy bench now takes steps of up to 500 ns with 5 ns code edges, and gives its first code 10 us.
+With `signoff sim` on 2026-12-25, both samples, it took 24 s a run at ss and 29 s at ff, against 77 s at ff for
+the deck before, and the figures moved by at most 0.18 mV (Attempts at missed limits, Accuracy, attempt 4). That
+is still about four times its 6 s. A DC point at each code, which the allowance assumes, did not converge (Design
+failures, Accuracy as DC points).
 
 ## The macro run at ss
 

@@ -1,15 +1,10 @@
 """Read margin and DC retention of one bitcell from the sweeps of cell_mc.sp, and its check trials above retention."""
 
+import bisect
 import math
 import os
 import pathlib
 import sys
-
-# One run a core: numpy's BLAS would otherwise start a thread a core at import, which costs more CPU than the
-# whole reading of the sweeps.
-os.environ.setdefault("OPENBLAS_NUM_THREADS", "1")
-
-import numpy as np  # noqa: E402
 
 COLUMNS = 4
 MIN_ROWS = 10
@@ -45,13 +40,42 @@ def read_table(path):
         rows.append(values)
     if len(rows) < MIN_ROWS:
         raise SimulationFailed(f"{path}: only {len(rows)} rows")
-    return np.array(rows)
+    return rows
+
+
+def _column(table, index):
+    return [row[index] for row in table]
+
+
+def _round(value, decimals):
+    """Round as numpy does (scale, round half to even, scale back), which can differ from Python's round in the
+    last place."""
+    scale = 10.0**decimals
+    return round(value * scale) / scale
+
+
+def _interp(x, xp, fp):
+    """numpy.interp, term for term, on increasing xp."""
+    last = len(xp) - 1
+    values = []
+    for point in x:
+        j = bisect.bisect_right(xp, point) - 1
+        if j < 0:
+            values.append(fp[0])
+        elif j >= last:
+            values.append(fp[last])
+        elif xp[j] == point:
+            values.append(fp[j])
+        else:
+            slope = (fp[j + 1] - fp[j]) / (xp[j + 1] - xp[j])
+            values.append(slope * (point - xp[j]) + fp[j])
+    return values
 
 
 def _monotonic(c, x, name):
-    order = np.argsort(c)
-    c, x = c[order], x[order]
-    if np.any(np.diff(c) <= 0):
+    order = sorted(range(len(c)), key=c.__getitem__)
+    c, x = [c[i] for i in order], [x[i] for i in order]
+    if any(right <= left for left, right in zip(c[:-1], c[1:])):
         raise SimulationFailed(f"{name}: the curve folds back on the diagonal")
     return c, x
 
@@ -63,24 +87,23 @@ def gap(force_q, force_qb):
     with its corners on the two curves. Stable points are where the gap rises through zero and the
     metastable point is where it falls, which keeps each lobe on its own side.
     """
-    c_q, x_q = _monotonic(force_q[:, 1] - force_q[:, 2], force_q[:, 1], "q forced")
-    c_qb, x_qb = _monotonic(force_qb[:, 1] - force_qb[:, 2], force_qb[:, 1], "qb forced")
+    c_q, x_q = _monotonic([row[1] - row[2] for row in force_q], _column(force_q, 1), "q forced")
+    c_qb, x_qb = _monotonic([row[1] - row[2] for row in force_qb], _column(force_qb, 1), "qb forced")
     low = max(c_q[0], c_qb[0])
     high = min(c_q[-1], c_qb[-1])
     if high <= low:
         raise SimulationFailed("the two curves do not overlap")
-    c = np.union1d(c_q, c_qb)
-    c = c[(c >= low) & (c <= high)]
-    return c, np.interp(c, c_q, x_q) - np.interp(c, c_qb, x_qb)
+    c = [point for point in sorted(set(c_q) | set(c_qb)) if low <= point <= high]
+    return c, [a - b for a, b in zip(_interp(c, c_q, x_q), _interp(c, c_qb, x_qb))]
 
 
 def _crossings(c, s):
-    nonzero = np.nonzero(s)[0]
+    nonzero = [i for i, value in enumerate(s) if value != 0]
     if len(nonzero) < 2 or s[nonzero[0]] > 0 or s[nonzero[-1]] < 0:
         raise SimulationFailed("the gap between the curves does not run from below zero to above it")
     rising, falling = [], []
     for left, right in zip(nonzero[:-1], nonzero[1:]):
-        if np.sign(s[left]) == np.sign(s[right]):
+        if (s[left] > 0) == (s[right] > 0):
             continue
         where = c[left] - s[left] * (c[right] - c[left]) / (s[right] - s[left])
         (rising if s[right] > 0 else falling).append(where)
@@ -97,9 +120,9 @@ def lobes(force_q, force_qb):
     rising, falling = _crossings(c, s)
     best = (0.0, 0.0)
     for meta in falling:
-        left = s[c < meta]
-        right = -s[c > meta]
-        pair = (max(left.max(initial=0.0), 0.0), max(right.max(initial=0.0), 0.0))
+        left = max([value for point, value in zip(c, s) if point < meta], default=0.0)
+        right = max([-value for point, value in zip(c, s) if point > meta], default=0.0)
+        pair = (max(left, 0.0), max(right, 0.0))
         if min(pair) > min(best):
             best = pair
     return best[0], best[1], rising
@@ -116,12 +139,14 @@ def bistable(stable):
 
 
 def split_by_supply(table):
-    supply = np.round(table[:, 3], 4)
-    return {level: table[supply == level] for level in np.unique(supply)}
+    levels = {}
+    for row in table:
+        levels.setdefault(_round(row[3], 4), []).append(row)
+    return levels
 
 
 def _spans(forced, level, name):
-    if forced.min() >= 0 or forced.max() <= level:
+    if min(forced) >= 0 or max(forced) <= level:
         raise SimulationFailed(f"{name} at {level} V: the forced node does not span 0 to VARR")
 
 
@@ -142,8 +167,8 @@ def retention(hold_q, hold_qb):
         raise SimulationFailed("too few VARR levels")
     held, sizes = [], []
     for level in levels:
-        _spans(by_q[level][:, 1], level, "q forced")
-        _spans(by_qb[level][:, 2], level, "qb forced")
+        _spans(_column(by_q[level], 1), level, "q forced")
+        _spans(_column(by_qb[level], 2), level, "qb forced")
         lobe0, lobe1, stable = lobes(by_q[level], by_qb[level])
         held.append(bistable(stable))
         sizes.append((lobe0, lobe1))
@@ -174,7 +199,7 @@ def trial_code(drv):
     values are tried above it all the same (up to code 82). A loss there counts, because the bench then has no
     retention voltage to test the value against.
     """
-    return math.ceil(round(drv / CODE_V, 6)) + CODES_ABOVE
+    return math.ceil(_round(drv / CODE_V, 6)) + CODES_ABOVE
 
 
 def folder_retention(folder):

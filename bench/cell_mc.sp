@@ -67,6 +67,8 @@ wrdata read_force_qb.dat v(q) v(qb) v(varr_s)
 alter rforce_qb = 1e20
 
 * hold butterflies over VARR, grading bias
+* The stable points and lobes of a hold butterfly lie between VSS and VARR, so each sweep runs only 10 mV
+* past them. It starts on the grid of a sweep from -50 mV (hold_bounds.awk) to keep the figures of that sweep.
 alter vwl dc = 0
 alter vbl dc = 0
 alter vblb dc = 0
@@ -77,15 +79,17 @@ while level le 0.5
   set level = "$&level"
   let step = level / 60
   set step = "$&step"
-  let top = level + 0.05
+  let top = level + 0.01
   set top = "$&top"
+  shell awk -v step=$step -v out=hold_bounds.ngs -f $ROOT/bench/hold_bounds.awk
+  source hold_bounds.ngs
   alter vvarr dc = $level
   alter rforce_q = 1e-3
-  dc vforce_q -0.05 $top $step
+  dc vforce_q $bottom $top $step
   wrdata hold_force_q.dat v(q) v(qb) v(varr_s)
   alter rforce_q = 1e20
   alter rforce_qb = 1e-3
-  dc vforce_qb -0.05 $top $step
+  dc vforce_qb $bottom $top $step
   wrdata hold_force_qb.dat v(q) v(qb) v(varr_s)
   alter rforce_qb = 1e20
   destroy all

@@ -119,3 +119,16 @@ the save list, and the post-processing reads the sweeps with numpy's BLAS on one
 core at import). Python went from 0.81 to 0.29 CPU-s on CI's folder of ss, sample 1, with the same output (hand run,
 2026-12-25). ngspice's part did not measurably change (3.3 to 4.3 s against 3.4 to 4.7 s, CI's ss
 samples 1, 7 and 13 run twice each by hand), so a run costs about 4 s. Figure: about 4 s a run at ss.
+
+**cell_mc, attempt 2: shorter hold sweeps and a reading without numpy (landed).** The hold butterflies swept
+the forced node from -50 mV to VARR + 50 mV. Their stable points and lobes lie between VSS and VARR, so the
+sweeps now run from the last point of that grid at or below -10 mV up to VARR + 10 mV, 1,693 points a sample
+in place of 2,587. A start an ulp or two off the old grid moved drv0_mv by up to 6 uV in 6 of the 20 samples
+(hand runs of the ss decks, 2026-12-25), so hold_bounds.awk writes the start in digits that ngspice reads back
+as exactly the grid point. butterfly.py reads the sweeps in plain Python with numpy's arithmetic for
+interpolation and rounding, which saves starting numpy in both of its calls. `signoff sim
+signoff/nencell.toml cell_mc --corner ss --samples 20 -j 2` on the tree before (commit 76af903) and after,
+run in turn five times each at a machine load of about 7 on 8 cores (2026-12-25, schematic), took 50.0 to
+55.5 CPU-s before and 40.6 to 50.7 after, 2.64 and 2.22 s a run on average. Every printed figure of the 20
+samples, the codes of the check trials and every sweep point the two trees share were the same. Only ss was
+run. Figure: about 2.2 s a run at ss, against 2.7.

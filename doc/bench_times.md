@@ -14,7 +14,7 @@ prints its own CPU time and that of its simulations as cpu_s. Every figure comes
 | bench | runs in CI | allowance, CPU-minutes in all | a run | before: CPU a run, mean (longest) at tt, ss, ff, sf, fs | after: the same | CPU-minutes in all, before and after |
 |---|---|---|---|---|---|---|
 | macro | 10 (2 samples at 5 corners) | 250 | 25 min | 1,152 (1,179), 1,276 (1,287), 1,192 (1,205), 1,451 (1,456), 1,332 (1,362) s | 2,133 (2,155), 2,419 (2,504), 2,078 (2,108), 2,773 (2,902), 2,251 (2,261) s | 213 and 389 |
-| cell_mc | 1,000 (200 samples at 5 corners) | 45 | 2.7 s | about 4.9 s at ss | about 4 s at ss (see below) | about 80 and about 65 |
+| cell_mc | 1,000 (200 samples at 5 corners) | 45 | 2.7 s | about 4.9 s at ss | about 2.2 s at ss (see below) | about 80 and about 37 |
 | accuracy | 100 (20 samples at 5 corners) | 10 | 6 s | 84 (97), 79 (94), 89 (97), 100 (118), 94 (107) s | 97 (121), 116 (128), 108 (130), 106 (118), 108 (126) s | 149 and 178 |
 | settling | 5 | 15 | 3 min | 109, 99, 105, 112, 115 s | 125, 125, 117, 133, 127 s | 9 and 10 |
 | stability | 5 | 6 | 72 s | 46, 56, 34, 73, 32 s | 45, 63, 39, 81, 40 s | 4 and 5 |
@@ -167,3 +167,14 @@ and 18 (scratch `signoff sim ... cell_mc --corner ss --samples 20 -j 2`, 2026-12
 times by hand beside the previous deck at a load of about 5.5, took 2.96 CPU-s on average against 2.72. The
 whole scratch run of 20 samples took 65.8 CPU-s (3.29 s a run) against 65.1 before. So a run still costs about
 4 s at ss, with every printed figure but drv0_mv and drv1_mv unchanged in all 20 samples.
+
+The hold sweeps now run from -10 mV to VARR + 10 mV on the grid of the old sweeps from -50 mV to VARR + 50 mV,
+and butterfly.py no longer starts numpy (Attempts at missed limits, cell_mc, attempt 2). `signoff sim
+signoff/nencell.toml cell_mc --corner ss --samples 20 -j 2` on the tree before (commit 76af903) and after, run
+in turn five times each at a load of about 7 (2026-12-25, schematic), took 52.8 and 44.4 CPU-s on average, 2.64
+and 2.22 s a run, with every printed figure of the 20 samples unchanged. A sixth run of the tree after, alone,
+took 54.4 CPU-s. The decks of ss samples 1, 9 and 18, run three times each by hand in turn, took 2.97 and 2.41
+CPU-s in ngspice (with the call for the trial codes) and 0.27 and 0.15 s in the post-processing. The tree before
+thus took about 2.7 s a run here against the 4 s of the earlier hand runs, which is the spread of this machine's
+load. So a run costs about 2.2 s at ss against the 2.7 allowed, and CI's 1,000 runs about 37 CPU-minutes if ss
+is typical of the corners.

@@ -122,33 +122,10 @@ def slow_cycle(temp):
 
 # deck parts
 
-def static_inputs(levels):
-    """Control inputs held at a level, each through 1 kOhm."""
-    lines = []
-    for name, level in levels.items():
-        lines += [f"v_{name} src_{name} 0 {level}", f"r_{name} src_{name} in_{name} 1k"]
-    return lines
-
-
 def row_node(kind, column):
     """A storage node of the graded row in a characterisation deck."""
     return f"x1.{kind}_{ROW}_{column}"
 
-
-# A flip in the hold runs on leakage of a few fA (-40 C) to pA (27 C) into about 2 fF. ngspice's default gmin of
-# 1 pS on every junction would discharge the nodes faster than that, so it is lowered, as in the cell benches.
-# A hold also needs abstol=1e-16 and reltol=1e-4, or the restore of a cell left a few mV from balance is decided
-# by solver noise. Every deck that holds and restores the row sets them.
-# Gear integration, because the trapezoidal rule rings on a held 0 node at the hold's 5 ms steps: at sf and
-# -40 C it swung by tens of mV and flipped a cell at a code where it is DC-stable (Design failures).
-OPTIONS = ".option klu gmin=1e-16 abstol=1e-16 reltol=1e-4 method=gear"
-
-# The macro deck also skips the evaluation of a device whose voltages moved less than the tolerances (bypass). At
-# these tolerances every record of both ss samples was the same with and without it, and it saves about a sixth
-# of the run (Bench times). At ngspice's default tolerances it changed records, so it goes only with these.
-# It keeps the trapezoidal rule, at the trtol of 1 that XSPICE sets: at sf, sample 2, gear gave the same reads
-# and records and cost 23% more (Design failures).
-MACRO_OPTIONS = ".option klu gmin=1e-16 abstol=1e-16 reltol=1e-4 bypass=1"
 
 # Steps of at most 1 ns where a cell may be left near its metastable point (the power-up ramp, and VARR coming
 # back to VDD). Larger steps let ngspice's integration hold a cell there, which no real cell does.
@@ -165,33 +142,79 @@ def fine_source(windows):
         for index in range(count + 1):
             points.append((begin + index * FINE_STEP, (len(points) % 2) * 1e-3))
         last = points[-1][0]
-    return ["vfine fine 0 pwl(" + " ".join(f"{time:.15g} {level:g}" for time, level in points) + ")", "rfine fine 0 1meg"]
+    return "vfine fine 0 pwl(" + " ".join(f"{time:.15g} {level:g}" for time, level in points) + ")"
+
+
+# decks
+
+DECKS = ROOT / "bench" / "macro"
+TOP_CELLS = [ROOT / "cells" / "top" / f"{name}.spice" for name in ("array", "column", "analog")]
+HOST_LINK = "macro_host.vvp"
+
+
+@dataclasses.dataclass
+class Deck:
+    """A deck of bench/macro with the values of one run: the text of its {parameters}, the control variables it
+    reads, the pieces it includes by name, and the cells it needs beside the header and netlist."""
+    template: str
+    parameters: dict = dataclasses.field(default_factory=dict)
+    variables: dict = dataclasses.field(default_factory=dict)
+    pieces: dict = dataclasses.field(default_factory=dict)
+    cells: list = dataclasses.field(default_factory=list)
+
+    @property
+    def path(self):
+        return DECKS / f"{self.template}.sp"
+
+
+def included(text):
+    return re.findall(r'(?m)^\.include\s+"([^"]+)"', text)
+
+
+def fill(text, values, file):
+    """The text with every {name} replaced by the run's value as typed. We do not leave them to ngspice's .param,
+    because it reads a substituted value back from 16 digits and lands an ulp off for some (0.4, 1.98, 3e-07),
+    and the reset deck's operating point moved with that."""
+    def value(match):
+        if match[1] not in values:
+            raise SimulationFailed(f"{file} uses {{{match[1]}}}, which the run does not give")
+        return values[match[1]]
+    return re.sub(r"\{(\w+)\}", value, text)
+
+
+def write_deck(corner, name, deck):
+    """Copy the deck and what it includes into a folder of the run's own, with the run's values filled in.
+    Every file the deck includes must be written, and every piece included."""
+    folder = corner.folder / name
+    folder.mkdir(parents=True, exist_ok=True)
+    values = {"vdd": f"{corner.vdd}", "vref": f"{corner.vref}", "ibias": f"{corner.ibias}"} | deck.parameters
+    run = [f'.include "{path}"' for path in (corner.header, corner.netlist, *deck.cells)]
+    if deck.variables:
+        run += [".control", *(f'set {key} = "{value}"' for key, value in deck.variables.items()), ".endc"]
+    pieces = {"run.spice": run} | {file: [line] if isinstance(line, str) else line for file, line in deck.pieces.items()}
+    text = deck.path.read_text()
+    files = included(text)
+    for file in files:
+        if file in pieces:
+            (folder / file).write_text("\n".join(pieces[file]) + "\n")
+        elif (DECKS / file).exists():
+            (folder / file).write_text(fill((DECKS / file).read_text(), values, file))
+        else:
+            raise SimulationFailed(f"{deck.path.name} includes {file}, which the run does not write")
+    if set(pieces) - set(files):
+        raise SimulationFailed(f"{deck.path.name} does not include {sorted(set(pieces) - set(files))}")
+    written = folder / deck.path.name
+    written.write_text(fill(text, values, deck.path.name))
+    return written
+
+
+def output(corner, name, file):
+    return corner.folder / name / file
 
 
 # characterisation: the graded row alone, with its clamps and wordline driver, VARR forced
 
-def row_subcircuit():
-    """Row 0 of the array with the same cells first, so that its mismatch draws are those of the analog top."""
-    ports = " ".join(f"bl{column} blb{column}" for column in range(COLUMNS))
-    lines = [f".subckt graded_row {ports} wl_in pre_b clamp varr vdd vss"]
-    lines += [f"xr{ROW}c{column} bl{column} blb{column} wl q_{ROW}_{column} qb_{ROW}_{column} varr vss bitcell" for column in range(COLUMNS)]
-    lines += [f"xpre{column} bl{column} blb{column} pre_b clamp vdd vss precharge" for column in range(COLUMNS)]
-    lines += ["xwl wl_in wl vdd vss wl_driver"]
-    lines += [f"cw_{line}{column} {line}{column} vss 6.4f" for column in range(COLUMNS) for line in ("bl", "blb")]
-    lines += ["cw_wl wl vss 9.6f", ".ends graded_row"]
-    return lines
-
-
-def row_instance():
-    ports = " ".join(f"bl{column} blb{column}" for column in range(COLUMNS))
-    return f"x1 {ports} in_wl_in in_pre_b in_clamp varr vdd 0 graded_row"
-
-
 DRAW_PROBES = [("xr0c0", "xpd_q", "nfet"), ("xr0c7", "xpu_qb", "pfet"), ("xr0c15", "xpg_q", "nfet")]
-
-
-def draw_lines(prefix):
-    return [f"print @m.{prefix}.{cell}.{device}.msky130_fd_pr__{kind}_01v8[delvto]" for cell, device, kind in DRAW_PROBES]
 
 
 def draws(text):
@@ -199,13 +222,6 @@ def draws(text):
     if len(found) != len(DRAW_PROBES):
         raise SimulationFailed(f"found {len(found)} of {len(DRAW_PROBES)} mismatch probes")
     return found
-
-
-def row_deck_head(corner, title, clamp=None, options=OPTIONS):
-    lines = [title, f'.include "{corner.header}"', f'.include "{corner.netlist}"', options, *row_subcircuit(), row_instance()]
-    lines.append(f"vdd vdd 0 {corner.vdd}")
-    lines += static_inputs({"pre_b": corner.vdd} | ({"clamp": corner.vdd} if clamp is None else {}))
-    return lines
 
 
 def pwl(name, node, points):
@@ -239,17 +255,11 @@ def powerup_ramp(corner):
 
 def powerup_deck(corner):
     clear_end, ramp_end, end = powerup_times()
-    lines = row_deck_head(corner, "nencell macro: power-up of the graded row with VARR forced")
-    lines += [f"v_wl_in src_wl_in 0 pwl(0 {corner.vdd} {clear_end:.15g} {corner.vdd} {clear_end + 1e-9:.15g} 0)", "r_wl_in src_wl_in in_wl_in 1k"]
-    lines.append(pwl("vforce", "force", powerup_ramp(corner)))
-    lines.append("rforce force varr 100")
-    lines += fine_source([(ramp_end, ramp_end + RISE + FINE_AFTER_RISE)])
     # the power-up runs on the 20 MHz clock, so steps of at most a fifth of its cycle
-    lines += [".control", "set num_threads=1", f"tran 10n {end:.15g} 0 {max_step(CYCLE):.3g}"]
-    lines += [f"meas tran pu{column} find v({row_node('q', column)}) at={end:.15g}" for column in range(COLUMNS)]
-    lines += draw_lines("x1")
-    lines += [".endc", ".end"]
-    return "\n".join(lines) + "\n"
+    return Deck("powerup", parameters={"clear_end": f"{clear_end:.15g}", "wordline_fall": f"{clear_end + 1e-9:.15g}"},
+                variables={"sample_time": f"{end:.15g}", "step_limit": f"{max_step(CYCLE):.3g}"},
+                pieces={"varr.spice": pwl("vforce", "force", powerup_ramp(corner)),
+                        "fine.spice": fine_source([(ramp_end, ramp_end + RISE + FINE_AFTER_RISE)])})
 
 
 def staircase_codes(top=CODES - 1):
@@ -262,24 +272,11 @@ def staircase_codes(top=CODES - 1):
 RETENTION_MARGIN = 4
 
 
-def retention_deck(corner, value, name):
-    """The row in its hold (wordline off, clamps on, bitlines low through the write path), every cell set to value,
-    and VARR swept down from VDD a code at a time."""
-    # At the hold's tolerances a point of the sweep can fail to converge from the one before, and ngspice then
-    # starts it afresh and may land on the other state, so the sweep keeps the default abstol and reltol.
-    lines = row_deck_head(corner, "nencell macro: DC retention of the graded row with VARR swept", options=".option klu gmin=1e-16")
-    lines += static_inputs({"wl_in": 0})
-    lines += ["v_write write 0 0", "v_write_b write_b 0 0",
-              *(f"r_write{column} write bl{column} 1k" for column in range(COLUMNS)),
-              *(f"r_write_b{column} write_b blb{column} 1k" for column in range(COLUMNS)),
-              f"vforce force 0 {corner.vdd}", "rforce force varr 100"]
+def retention_deck(corner, value):
+    """Every cell of the row set to value in its hold, and VARR swept down from VDD a code at a time."""
     high = corner.vdd
-    lines.append(".nodeset " + " ".join(f"v({row_node('q', column)})={value * high:g} v({row_node('qb', column)})={(1 - value) * high:g}"
-                                        for column in range(COLUMNS)))
-    nodes = " ".join(f"v({row_node(kind, column)})" for column in range(COLUMNS) for kind in ("q", "qb"))
-    lines += [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
-              f"dc vforce {high:g} 0 {-corner.lsb:.6g}", f"wrdata {name}.txt {nodes}", *draw_lines("x1"), ".endc", ".end"]
-    return "\n".join(lines) + "\n"
+    return Deck("retention", parameters={"q_start": f"{value * high:g}", "qb_start": f"{(1 - value) * high:g}"},
+                variables={"sweep_top": f"{high:g}", "sweep_step": f"{-corner.lsb:.6g}"})
 
 
 def retention_levels(table, value):
@@ -335,11 +332,10 @@ def staircase_samples(codes, dwell):
     return starts, samples, rises
 
 
-def staircase_deck(corner, value, codes, dwell, name):
+def staircase_deck(corner, value, codes, dwell):
     """Every cell written with value before each code."""
     starts, samples, rises = staircase_samples(codes, dwell)
     high = corner.vdd
-    lines = row_deck_head(corner, "nencell macro: grading staircase of the graded row with VARR forced", clamp="driven")
     varr, clamp, wordline, bitline, complement = [(0, high)], [(0, high)], [(0, 0)], [(0, 0)], [(0, 0)]
     edge = 1e-9
     for start, code, rise in zip(starts, codes, rises):
@@ -352,19 +348,12 @@ def staircase_deck(corner, value, codes, dwell, name):
             points += [(start + WRITE["drive"], 0), (start + WRITE["drive"] + edge, drive),
                        (start + WRITE["release"], drive), (start + WRITE["release"] + edge, 0)]
         varr += [(start + WRITE["open"], high), (start + WRITE["open"] + FALL, level), (rise, level), (rise + RISE, high)]
-    lines += [pwl("v_clamp", "src_clamp", clamp), "r_clamp src_clamp in_clamp 1k",
-              pwl("v_wl_in", "src_wl_in", wordline), "r_wl_in src_wl_in in_wl_in 1k",
-              pwl("v_write", "write", bitline), pwl("v_write_b", "write_b", complement),
-              *(f"r_write{column} write bl{column} 1k" for column in range(COLUMNS)),
-              *(f"r_write_b{column} write_b blb{column} 1k" for column in range(COLUMNS)),
-              pwl("vforce", "force", varr), "rforce force varr 100"]
-    lines += fine_source([(rise - RISE, rise + FINE_AFTER_RISE) for rise in rises])
     # The table prints time to about 1e-8 s at a few hundred seconds, so the run goes on 1 us past the last sample.
-    lines += [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
-              f"tran 10n {samples[-1] + 1e-6:.15g} 0 {max_step(dwell / (SETTLE + hold_cycles())):.3g}",
-              f"wrdata {name}.txt " + " ".join(f"v({row_node('q', column)})" for column in range(COLUMNS)), *draw_lines("x1"),
-              ".endc", ".end"]
-    return "\n".join(lines) + "\n"
+    return Deck("staircase", variables={"stop_time": f"{samples[-1] + 1e-6:.15g}", "step_limit": f"{max_step(dwell / (SETTLE + hold_cycles())):.3g}"},
+                pieces={"clamp.spice": pwl("v_clamp", "src_clamp", clamp), "wordline.spice": pwl("v_wl_in", "src_wl_in", wordline),
+                        "bitlines.spice": [pwl("v_write", "write", bitline), pwl("v_write_b", "write_b", complement)],
+                        "varr.spice": pwl("vforce", "force", varr),
+                        "fine.spice": fine_source([(rise - RISE, rise + FINE_AFTER_RISE) for rise in rises])})
 
 
 def read_table(path, scale="time"):
@@ -481,39 +470,13 @@ def dry_run(vvp, codes, slow):
 
 # the whole macro with the sequencer in co-simulation
 
-CONTROLS = [*(f"wl_in{row}" for row in range(16)), *(f"sela{index}" for index in range(4)), *(f"selb{index}" for index in range(4)),
-            "pre_b", "clamp", "we", "wd", "sae_go", *(f"c{bit}" for bit in range(6)), "dac_en", "reg_en", "byp_b", "bleed_en", "park"]
-
-# pre_b and clamp drive 16 columns each, the rest one block input
-STRONG = {"pre_b", "clamp"}
-
-
-# the sequencer's outputs in reset
-RESET_HIGH = {"pre_b", "park"}
-
 # sense enable at the sense amplifier, after the column's delay
 SENSE_NODE = "v(x1.xcol.sae)"
 
 
-def macro_head(corner, options=MACRO_OPTIONS):
-    lines = ["nencell macro: whole macro with the sequencer in co-simulation", f'.include "{corner.header}"', f'.include "{corner.netlist}"',
-             *(f'.include "{ROOT / "cells" / "top" / name}.spice"' for name in ("array", "column", "analog")), options]
-    lines.append("x1 vdd 0 vref ibias varr " + " ".join(f"ctl_{name}" for name in CONTROLS) + " sa_q analog")
-    lines += [f"vdd vdd 0 {corner.vdd}", f"vvref vref_source 0 {corner.vref}", "rvref vref_source vref 100",
-              f"iibias vdd ibias {corner.ibias}"]
-    for name in CONTROLS:
-        cell = "sky130_fd_sc_hd__buf_2" if name in STRONG else "sky130_fd_sc_hd__buf_1"
-        lines.append(f"xbuffer_{name} a_{name} 0 0 vdd vdd ctl_{name} {cell}")
-    return lines
-
-
 def reset_deck(corner):
-    """The macro in reset with the control lines held by sources, solved at ngspice's default gmin and tolerances.
-    Its node voltages start the macro deck."""
-    lines = macro_head(corner, ".option klu")
-    lines += [f"v_{name} a_{name} 0 {corner.vdd if name in RESET_HIGH else 0}" for name in CONTROLS]
-    lines += [".control", "set num_threads=1", "op", "wrnodev reset.ic", ".endc", ".end"]
-    return "\n".join(lines) + "\n"
+    """The macro in reset with the control lines held by sources. Its node voltages start the macro deck."""
+    return Deck("reset", cells=TOP_CELLS)
 
 
 def reset_state(path):
@@ -524,49 +487,13 @@ def reset_state(path):
     return lines
 
 
-def macro_deck(corner, codes, slow, vvp, stop, state=()):
-    lines = macro_head(corner)
-
-    # sequencer and host
+def macro_deck(corner, codes, slow, stop, state=()):
     arguments = " ".join(f'"{argument}"' for argument in host_arguments(codes))
-    lines.append(f'.model host d_cosim simulation="ivlng" sim_args=["./{vvp}" {arguments}]')
-    lines.append("ahost [clk sa_digital] [" + " ".join(f"d_{name}" for name in CONTROLS) + " d_slow_clock] host")
-    lines.append(f".model sense_bridge adc_bridge in_low={corner.vdd / 2} in_high={corner.vdd / 2}")
-    lines.append("xsense_buffer sa_q 0 0 vdd vdd sa_buffered sky130_fd_sc_hd__buf_1")
-    lines.append("asense [sa_buffered] [sa_digital] sense_bridge")
-    # Until the host drives them, the bridges put out the reset levels, so that the operating point is the reset state.
-    for level, names in ((0, [name for name in CONTROLS if name not in RESET_HIGH]), (corner.vdd, [name for name in CONTROLS if name in RESET_HIGH])):
-        model = f"control_bridge_{'high' if level else 'low'}"
-        lines.append(f".model {model} dac_bridge out_low=0 out_high={corner.vdd} out_undef={level} t_rise=0 t_fall=0")
-        lines.append(f"a{model} [" + " ".join(f"d_{name}" for name in names) + "] [" + " ".join(f"a_{name}" for name in names) + f"] {model}")
-
-    # The clock runs at 20 MHz, and slower in a grade's settle and hold (the host's slow_clock), so that they
-    # last long enough for cells to flip on leakage without millions of fast cycles. The power-up reading keeps
-    # the fast clock, as on chip.
-    low, high = 0.4 * corner.vdd, 0.6 * corner.vdd
-    lines.append("aslow_bridge [d_slow_clock] [a_slow_clock] control_bridge_low")
-    lines.append("rslow_clock a_slow_clock 0 1meg")
-    lines.append(f".model clock_oscillator d_osc cntl_array=[0 {low:.4g} {high:.4g} {corner.vdd}] "
-                 f"freq_array=[{1 / CYCLE:.6g} {1 / CYCLE:.6g} {1 / slow:.6g} {1 / slow:.6g}]")
-    lines.append("aclock a_slow_clock clk clock_oscillator")
-
-    # After each closing of the bypass, a 500 MHz oscillator keeps ngspice's steps at 1 ns while cells left near
-    # their metastable point resolve.
-    lines.append(f".model fine_shot oneshot cntl_array=[0 1] pw_array=[{FINE_AFTER_RISE:.3g} {FINE_AFTER_RISE:.3g}] "
-                 f"clk_trig={corner.vdd / 2:.4g} pos_edge_trig=FALSE out_low=0 out_high=1 rise_time=1e-9 fall_time=1e-9")
-    lines.append(f".model fine_oscillator d_osc cntl_array=[0 0.4 0.6 1] freq_array=[1 1 {0.5 / FINE_STEP:.6g} {0.5 / FINE_STEP:.6g}]")
-    lines.append(".model fine_bridge dac_bridge out_low=0 out_high=1")
-    lines += ["afine_shot a_byp_b 0 0 fine_window fine_shot", "afine fine_window fine_clock fine_oscillator",
-              "afine_bridge [fine_clock] [fine_level] fine_bridge", "rfine fine_level 0 1meg"]
-
-    # At gmin=1e-16 the deck's own operating point fails gmin and source stepping and falls back to a transient
-    # one, so it starts from the reset state solved at the default gmin.
-    lines += state
-    lines.append(".save v(x1.vsense) i(vdd)")
-    lines.append(f".save {SENSE_NODE}")
-    lines += [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", f"tran 10n {stop:.15g} 0 {max_step(slow):.3g}",
-              f"wrdata macro.txt v(x1.vsense) i(vdd) {SENSE_NODE}", *draw_lines("x1.xarr"), ".endc", ".end"]
-    return "\n".join(lines) + "\n"
+    return Deck("macro", cells=TOP_CELLS,
+                parameters={"threshold": f"{corner.vdd / 2:.4g}", "clock_low": f"{0.4 * corner.vdd:.4g}", "clock_high": f"{0.6 * corner.vdd:.4g}", "fast_frequency": f"{1 / CYCLE:.6g}",
+                            "slow_frequency": f"{1 / slow:.6g}", "fine_width": f"{FINE_AFTER_RISE:.3g}", "fine_frequency": f"{0.5 / FINE_STEP:.6g}"},
+                variables={"stop_time": f"{stop:.15g}", "step_limit": f"{max_step(slow):.3g}"},
+                pieces={"host.spice": f'.model host d_cosim simulation="ivlng" sim_args=["./{HOST_LINK}" {arguments}]', "state.spice": list(state)})
 
 
 def window_level(times, values, begin, end):
@@ -613,15 +540,14 @@ def supply_figures(table, timeline):
 
 # running
 
-def run_ngspice(corner, name, text):
-    """Run a deck in the run folder. Returns the text of its standard output and of its standard error, which
-    are kept apart because the Icarus shim writes to the second in the middle of the host's lines."""
-    deck = corner.folder / f"{name}.sp"
-    log, errors = corner.folder / f"{name}.log", corner.folder / f"{name}.err"
-    deck.write_text(text)
+def run_ngspice(corner, name, deck):
+    """Run a deck in its own folder of the run folder. Returns the text of its standard output and of its standard
+    error, which are kept apart because the Icarus shim writes to the second in the middle of the host's lines."""
+    written = write_deck(corner, name, deck)
+    log, errors = written.with_suffix(".log"), written.with_suffix(".err")
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
     with open(log, "w") as out, open(errors, "w") as err:
-        done = subprocess.run(["ngspice", "-b", deck.name], cwd=corner.folder, stdout=out, stderr=err)
+        done = subprocess.run(["ngspice", "-b", written.name], cwd=written.parent, stdout=out, stderr=err)
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
     used = after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime
     print(f"deck {name}: {used:.1f} s of CPU", flush=True)
@@ -655,10 +581,10 @@ def characterise(corner, slow):
     flipped, tops = {}, {}
     for value in (0, 1):
         name = f"retention{value}"
-        text, _ = run_ngspice(corner, name, retention_deck(corner, value, name))
+        text, _ = run_ngspice(corner, name, retention_deck(corner, value))
         if draws(text) != probes:
             raise SimulationFailed("the characterisation decks drew different mismatch for the row")
-        tops[value] = staircase_top(corner, retention_levels(read_table(corner.folder / f"{name}.txt", "v-sweep"), value))
+        tops[value] = staircase_top(corner, retention_levels(read_table(output(corner, name, "retention.txt"), "v-sweep"), value))
         try:
             flipped[value] = staircase(corner, value, tops[value], dwell, probes, f"staircase{value}")
         except BoundBroken as broken:
@@ -673,10 +599,10 @@ def characterise(corner, slow):
 def staircase(corner, value, top, dwell, probes, name):
     codes = staircase_codes(top)
     _, samples, _ = staircase_samples(codes, dwell)
-    text, _ = run_ngspice(corner, name, staircase_deck(corner, value, codes, dwell, name))
+    text, _ = run_ngspice(corner, name, staircase_deck(corner, value, codes, dwell))
     if draws(text) != probes:
         raise SimulationFailed("the characterisation decks drew different mismatch for the row")
-    found = flip_outcomes(read_table(corner.folder / f"{name}.txt"), [value] * COLUMNS, codes, samples, corner.vdd)
+    found = flip_outcomes(read_table(output(corner, name, "staircase.txt")), [value] * COLUMNS, codes, samples, corner.vdd)
     return above_the_top(found, value, codes)
 
 
@@ -687,14 +613,15 @@ def grade(corner, codes, slow, row, probes):
         if not built.exists():
             raise SimulationFailed(f"{built} is missing; run make cosim")
     expected = dry_run(dry, codes, slow)
-    link = corner.folder / "macro_host.vvp"
+    link = output(corner, "macro", HOST_LINK)
+    link.parent.mkdir(parents=True, exist_ok=True)
     link.unlink(missing_ok=True)
     link.symlink_to(host)
     # The oscillator of the deck and the dry run's clock differ by the bridges' delays, a few ns an edge.
     stop = expected.done * 1.01 + 10e-6
     _, reset_complaints = run_ngspice(corner, "reset", reset_deck(corner))
-    state = reset_state(corner.folder / "reset.ic")
-    text, complaints = run_ngspice(corner, "macro", macro_deck(corner, codes, slow, link.name, stop, state))
+    state = reset_state(output(corner, "reset", "reset.ic"))
+    text, complaints = run_ngspice(corner, "macro", macro_deck(corner, codes, slow, stop, state))
     fallbacks = [name for name, log in (("reset", reset_complaints), ("macro", complaints)) if "Transient op started" in log]
     if draws(text) != probes:
         raise SimulationFailed("the macro deck drew other mismatch for the graded row than its characterisation")
@@ -706,7 +633,7 @@ def grade(corner, codes, slow, row, probes):
         raise SimulationFailed(f"the macro run opened the bypass {len(timeline.holds())} times for {len(codes)} codes")
     if timeline.clock_fault():
         raise SimulationFailed(f"in the macro run {timeline.clock_fault()}")
-    table = read_table(corner.folder / "macro.txt")
+    table = read_table(output(corner, "macro", "macro.txt"))
     figures = supply_figures(table, timeline)
     reads = read_faults(log.reads, ROW)
     records, by_column = record_faults(log.records, codes, row, ROW)

@@ -1,4 +1,5 @@
 import pathlib
+import re
 import sys
 
 import pytest
@@ -301,7 +302,8 @@ def test_powerup_ramp_reaches_the_top_as_the_ramp_ends(tmp_path):
     assert macro.sample(times, [level for _, level in points], ramp_end) == pytest.approx(63 * corner.lsb)
     assert points[-1] == (pytest.approx(ramp_end + macro.RISE), corner.vdd)
     deck = macro.powerup_deck(corner)
-    assert f"{clear_end + 1e-9:.15g} 0)" in deck
+    assert deck.parameters["wordline_fall"] == f"{clear_end + 1e-9:.15g}"
+    assert "pwl(0 {vdd} {clear_end} {vdd} {wordline_fall} 0)" in deck.path.read_text()
 
 
 def test_powerup_ramp_is_a_staircase_when_codes_are_long(tmp_path, monkeypatch):
@@ -314,15 +316,91 @@ def test_powerup_ramp_is_a_staircase_when_codes_are_long(tmp_path, monkeypatch):
     assert (pytest.approx(clear_end + 5 * dwell + macro.STAIR_EDGE), pytest.approx(5 * corner.lsb)) in points
 
 
-def test_macro_clock_slows_on_the_hosts_last_output(tmp_path):
-    corner = corner_for_decks(tmp_path)
-    deck = macro.macro_deck(corner, [21, 17, 13], 50e-6, "macro_host.vvp", 1e-3)
+def test_macro_clock_slows_on_the_hosts_last_output():
+    deck = (macro.DECKS / "macro.sp").read_text()
     host = next(line for line in deck.split("\n") if line.startswith("ahost "))
     assert host.endswith(" d_park d_slow_clock] host")
     assert "aclock a_slow_clock clk clock_oscillator" in deck
     assert "aslow_bridge [d_slow_clock] [a_slow_clock] control_bridge_low" in deck
     # the fine steps after every closing of the bypass still key on byp_b
     assert "afine_shot a_byp_b 0 0 fine_window fine_shot" in deck
+
+
+# deck files and the values the runner gives them
+
+def every_deck(corner):
+    codes = [21, 17, 13]
+    return {"powerup": macro.powerup_deck(corner), "retention0": macro.retention_deck(corner, 0),
+            "retention1": macro.retention_deck(corner, 1), "staircase0": macro.staircase_deck(corner, 0, macro.staircase_codes(20), 1e-3),
+            "staircase1": macro.staircase_deck(corner, 1, macro.staircase_codes(), 1e-3), "reset": macro.reset_deck(corner),
+            "macro": macro.macro_deck(corner, codes, 50e-6, 1e-3, [".ic v(varr)=1.8"])}
+
+
+def read_with_includes(path):
+    """A deck's lines with the files it includes from its own folder put in place."""
+    lines = []
+    for line in path.read_text().split("\n"):
+        included = re.match(r'\.include\s+"([^"/][^"]*)"', line)
+        lines += read_with_includes(path.parent / included[1]) if included else [line]
+    return lines
+
+
+@pytest.mark.parametrize("name", ["powerup", "retention0", "retention1", "staircase0", "staircase1", "reset", "macro"])
+def test_every_parameter_of_a_deck_is_defined(tmp_path, name):
+    corner = corner_for_decks(tmp_path)
+    written = macro.write_deck(corner, name, every_deck(corner)[name])
+    lines = [line for line in read_with_includes(written) if not line.startswith("*")]
+    variables = {match[1] for line in lines for match in [re.match(r'set (\w+) = "[^"]+"$', line)] if match}
+    assert not [line for line in lines if "{" in line]
+    assert {word for line in lines for word in re.findall(r"\$(\w+)", line)} <= variables
+    assert {path.name for path in written.parent.iterdir()} >= {"run.spice", written.name}
+
+
+def test_a_parameter_the_run_does_not_give_fails(tmp_path):
+    corner = corner_for_decks(tmp_path)
+    deck = macro.macro_deck(corner, [21, 17, 13], 50e-6, 1e-3)
+    del deck.parameters["slow_frequency"]
+    with pytest.raises(macro.SimulationFailed, match="slow_frequency"):
+        macro.write_deck(corner, "macro", deck)
+
+
+def test_values_are_filled_in_as_typed(tmp_path):
+    corner = macro.Corner("ff", 1.98, 85.0, 0.4, 2e-6, "", tmp_path, tmp_path / "header.spice", tmp_path / "netlist.spice")
+    written = macro.write_deck(corner, "reset", macro.reset_deck(corner))
+    top = (written.parent / "top.spice").read_text()
+    assert "vdd vdd 0 1.98\nvvref vref_source 0 0.4\n" in top and "iibias vdd ibias 2e-06" in top
+
+
+def test_a_deck_needs_every_piece_it_includes(tmp_path):
+    corner = corner_for_decks(tmp_path)
+    deck = macro.powerup_deck(corner)
+    del deck.pieces["varr.spice"]
+    with pytest.raises(macro.SimulationFailed, match="varr.spice"):
+        macro.write_deck(corner, "powerup", deck)
+
+
+def test_a_piece_the_deck_leaves_out_fails(tmp_path):
+    corner = corner_for_decks(tmp_path)
+    deck = macro.reset_deck(corner)
+    deck.pieces["state.spice"] = [".ic v(varr)=0"]
+    with pytest.raises(macro.SimulationFailed, match="state.spice"):
+        macro.write_deck(corner, "reset", deck)
+
+
+@pytest.mark.parametrize("template, prefix", [("powerup", "x1"), ("retention", "x1"), ("staircase", "x1"), ("macro", "x1.xarr")])
+def test_decks_print_the_mismatch_probes(template, prefix):
+    text = (macro.DECKS / f"{template}.sp").read_text()
+    for cell, device, kind in macro.DRAW_PROBES:
+        assert f"print @m.{prefix}.{cell}.{device}.msky130_fd_pr__{kind}_01v8[delvto]" in text
+
+
+def test_tables_hold_the_columns_read():
+    retention = (macro.DECKS / "retention.sp").read_text()
+    staircase = (macro.DECKS / "staircase.sp").read_text()
+    for column in range(macro.COLUMNS):
+        assert f"v({macro.row_node('q', column)}) v({macro.row_node('qb', column)})" in retention
+        assert f" v({macro.row_node('q', column)})" in staircase
+    assert re.search(rf"(?m)^wrdata macro.txt v\(x1.vsense\) i\(vdd\) {re.escape(macro.SENSE_NODE)}$", (macro.DECKS / "macro.sp").read_text())
 
 
 # names that the run's Python reads but nothing defines

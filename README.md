@@ -38,12 +38,32 @@ high, which clears any remanence in the cells, and then ramps VARR up one code a
 | folder | contents |
 |---|---|
 | cells/ | leaf blocks, one subcircuit a file; cells/top/ holds the array, the column periphery and the analog top |
-| bench/ | ngspice decks of the benches, the macro run (bench/macro.py) and its co-simulation host (bench/cosim/) |
+| bench/ | ngspice decks of the benches, the macro run's decks (bench/macro/) with their runner (bench/macro.py), and its co-simulation host (bench/cosim/) |
 | rtl/ | the grading sequencer |
 | flow/ | the Yosys script and the gate-netlist converter used by the current bench |
 | signoff/ | the sign-off configuration, the locked limits and the list of open items |
 | doc/ | design review, design failures, attempts at missed limits, bench times, flip-time note |
 | tests/ | pytest suite of the project's own measurement and netlist code |
+
+### Macro run decks
+
+The macro run is one command bench, bench/macro.py, which simulates seven ngspice decks kept in bench/macro/:
+the power-up, the DC retention sweep and the grading staircase of the graded row (powerup.sp, retention.sp,
+staircase.sp, sharing row.spice), and the reset and whole-macro decks (reset.sp, macro.sp, sharing top.spice).
+Each deck runs in a folder of its own in the run folder (powerup, retention0, retention1, staircase0,
+staircase1, reset, macro), where the runner places a copy of it and writes what depends on the run:
+
+| file | contents |
+|---|---|
+| run.spice | the corner's header and netlist, the cells of the analog top, and the control variables (`$stop_time`, `$step_limit` and the like) |
+| clamp, wordline, bitlines, varr, fine | PWL sources of the staircase and of the power-up ramp |
+| host.spice | the co-simulation model with the host's plusargs (the picked codes) |
+| state.spice | the reset deck's node voltages, as .ic lines |
+
+A `{name}` in a deck (VDD, VREF, the clock thresholds and frequencies) is filled in by the runner as text in the
+copy. We do not leave it to .param, because ngspice reads a substituted value back from 16 digits and lands an
+ulp off for some values (0.4 V, 1.98 V), and the reset deck's operating point moved with that. A copy can be
+rerun by hand in its folder with signoff's start-up file.
 
 ## Results
 

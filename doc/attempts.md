@@ -63,6 +63,20 @@ against 1,944 and 2,091. With gear
 in the characterisation, both ss samples gave 0 faults (scratch `signoff sim`, 2026-12-25, 2,260 and 2,277
 CPU-s a run), and the ss staircases took 60 to 84 CPU-s against 128 to 136 s on the trapezoidal rule.
 
+**Attempt 5: the macro's own VARR in the power-up reference (scratch runs, not adopted).** Every fault
+left is a power-up bit that the macro read otherwise than its characterisation. We reran the characterisation's
+power-up deck of the graded row with its forced ramp replaced by the macro's own VARR (the macro deck's
+`v(x1.vsense)` from the start of the clear, 54.45 us, points closer than 0.05 ns merged), in the run folders of
+scratch `signoff sim signoff/nencell.toml macro --corner C --samples 2 -j 2` runs at tt, sf and ss
+(2026-12-25, schematic, about 6 CPU-s a replay). The bits moved to the macro's for one cell only at tt sample 2
+(cell 0 of cells 0, 3, 8 and 9) and one at sf sample 1 (cell 3 of cells 2, 3, 12 and 15), and for none at sf
+sample 2. At tt sample 1 and both ss samples the replay read the characterisation's bits, as the macro did. So
+the supply's waveform alone does not set these bits. What the single row lacks is the kick of all 16 wordlines
+falling at the end of the clear, which a scratch deck of the whole array with the macro's VARR carried at tt
+sample 2 at 104 to 144 CPU-s a deck (Design failures, Power-up reading on the slow clock). That deck has not been
+run at the other samples and corners, and it would add about two minutes to a macro run already over its 25
+CPU-minutes. The limit stays missed.
+
 ## CPU allowances (the plan's Benches and rows)
 
 Not rows of the specification but allowances of the plan: a macro run 25 CPU-minutes, accuracy 6 s a run,

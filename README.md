@@ -106,7 +106,8 @@ function_tt), and lost_above_drv = 0 in 20 samples at every corner. CI on a clea
 (2026-12-25, 14:49 to 15:56 UTC, 3,997 s of wall time) kept every met row above met, gave lost_above_drv = 0 in
 all 1,000 samples, and counted 0 faults at ss, ff and fs and 4 and 0 at tt, 4 and 5 at sf, each one a power-up
 bit read otherwise than the characterisation's. No grade outcome differed (open items function and
-function_tt).
+function_tt). CI on a clean clone of commit 76a1861 (schematic; 2026-12-25, 20:44 to 21:34 UTC, 2,948 s of
+wall time) gave the same rows met, the same fault counts and the same faulty cells.
 
 ## Tools
 

@@ -30,7 +30,16 @@ so their rise against "before" (accuracy by 15 to 45% at a corner) is the machin
 large for one deck run twice (The macro run at sf, below). cell_mc's DC sweeps print no analysis time; its
 figure comes from hand runs (below).
 
-The latest CI on a clean clone (2026-12-25, 14:49 to 15:56 UTC, commit 651bdfc) printed "CI wall time: 3997 s"
+The latest CI on a clean clone (2026-12-25, 20:44 to 21:34 UTC, commit 76a1861, `.ci/run` with an empty HOME)
+printed "CI wall time: 2948 s" and SIGNOFF OPEN, with the same fault counts as the run of 651bdfc below. Its macro
+runs took 1,342 and 1,430 CPU-s at tt, 1,601 and 1,585 at ss, 1,417 and 1,451 at ff, 1,747 and 1,807 at sf and
+1,493 and 1,497 at fs, 256 CPU-minutes in all against 250; ss and sf are over the 1,500 of a run. Accuracy took
+2,636 s of analysis time over its 100 runs (44 CPU-minutes against 10), settling 350 s, stability 193 s and read
+37 s. With cell_mc at about 2.2 s a run (37 CPU-minutes), the simulations came to about 350 CPU-minutes against
+400, and the wall time to 49 minutes against 60. The machine had been restarted shortly before; the same macro
+runs took up to a quarter longer in the run of 651bdfc, so these figures move with the machine.
+
+The CI on a clean clone before it (2026-12-25, 14:49 to 15:56 UTC, commit 651bdfc) printed "CI wall time: 3997 s"
 and SIGNOFF OPEN. Its macro runs, with the power-up reading on the 20 MHz clock and the staircases on gear, took
 1,653 and 1,758 CPU-s at tt, 1,917 and 1,925 at ss, 1,701 and 1,693 at ff, 2,115 and 2,028 at sf and 1,768 and
 1,744 at fs, 305 CPU-minutes in all against 250. Accuracy took 8,997 s of analysis time over its 100 runs (150

@@ -13,6 +13,7 @@ netlists:
 	$(PYTHON) cells/top/array.py
 	$(PYTHON) cells/dac.py
 	$(PYTHON) cells/colmux.py
+	$(PYTHON) bench/macro/netlists.py
 
 # Gate netlist and its SPICE subcircuit
 sequencer: build/sequencer/sequencer.spice

@@ -13,3 +13,12 @@ def test_committed_netlist_is_the_generated_one(script):
     module = importlib.util.module_from_spec(spec)
     spec.loader.exec_module(module)
     assert path.with_suffix(".spice").read_text() == module.netlist()
+
+
+def test_committed_macro_netlists_are_the_generated_ones():
+    path = CELLS.parent / "bench" / "macro" / "netlists.py"
+    spec = importlib.util.spec_from_file_location(path.stem, path)
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    for name, netlist in module.NETLISTS.items():
+        assert (path.parent / name).read_text() == netlist(), name

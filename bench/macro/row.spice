@@ -1,4 +1,5 @@
 * Row 0 of the array with the same cells first, so that its mismatch draws are those of the analog top
+* typed out by bench/macro/netlists.py with the wire loads of cells/top/array.py (do not edit by hand)
 .subckt graded_row bl0 blb0 bl1 blb1 bl2 blb2 bl3 blb3 bl4 blb4 bl5 blb5 bl6 blb6 bl7 blb7 bl8 blb8 bl9 blb9 bl10 blb10 bl11 blb11 bl12 blb12 bl13 blb13 bl14 blb14 bl15 blb15 wl_in pre_b clamp varr vdd vss
 xr0c0 bl0 blb0 wl q_0_0 qb_0_0 varr vss bitcell
 xr0c1 bl1 blb1 wl q_0_1 qb_0_1 varr vss bitcell

@@ -1,4 +1,5 @@
 * analog top, supplies and the control buffers (pre_b and clamp drive 16 columns each, the rest one block input)
+* typed out by bench/macro/netlists.py (do not edit by hand); bench/macro.py fills in the values in braces
 x1 vdd 0 vref ibias varr ctl_wl_in0 ctl_wl_in1 ctl_wl_in2 ctl_wl_in3 ctl_wl_in4 ctl_wl_in5 ctl_wl_in6 ctl_wl_in7 ctl_wl_in8 ctl_wl_in9 ctl_wl_in10 ctl_wl_in11 ctl_wl_in12 ctl_wl_in13 ctl_wl_in14 ctl_wl_in15 ctl_sela0 ctl_sela1 ctl_sela2 ctl_sela3 ctl_selb0 ctl_selb1 ctl_selb2 ctl_selb3 ctl_pre_b ctl_clamp ctl_we ctl_wd ctl_sae_go ctl_c0 ctl_c1 ctl_c2 ctl_c3 ctl_c4 ctl_c5 ctl_dac_en ctl_reg_en ctl_byp_b ctl_bleed_en ctl_park sa_q analog
 vdd vdd 0 {vdd}
 vvref vref_source 0 {vref}

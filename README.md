@@ -50,6 +50,8 @@ high, which clears any remanence in the cells, and then ramps VARR up one code a
 The macro run is one command bench, bench/macro.py, which simulates seven ngspice decks kept in bench/macro/:
 the power-up, the DC retention sweep and the grading staircase of the graded row (powerup.sp, retention.sp,
 staircase.sp, sharing row.spice), and the reset and whole-macro decks (reset.sp, macro.sp, sharing top.spice).
+row.spice and top.spice are regular netlists typed out by bench/macro/netlists.py (`make netlists`); the
+graded row takes its wire loads from cells/top/array.py, so that it stays row 0 of the array.
 Each deck runs in a folder of its own in the run folder (powerup, retention0, retention1, staircase0,
 staircase1, reset, macro), where the runner places a copy of it and writes what depends on the run:
 

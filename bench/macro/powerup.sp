@@ -13,6 +13,7 @@ v_wl_in src_wl_in 0 pwl(0 {vdd} {clear_end} {vdd} {wordline_fall} 0)
 r_wl_in src_wl_in in_wl_in 1k
 * VARR as the regulator follows the DAC on the 20 MHz clock, then the bypass
 .include "varr.spice"
+* VARR forced from 100 Ohm, the source of the cell_mc trials
 rforce force varr 100
 * breakpoints every 1 ns after the bypass closes
 .include "fine.spice"

@@ -1,4 +1,4 @@
-nencell macro: whole macro with the sequencer in co-simulation
+nencell macro: operating point of the analog top with the sequencer's reset levels on its controls
 .include "run.spice"
 * the sequencer's reset levels on the control lines, solved at ngspice's default gmin and tolerances
 .option klu

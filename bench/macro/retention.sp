@@ -48,6 +48,7 @@ r_write_b13 write_b blb13 1k
 r_write_b14 write_b blb14 1k
 r_write_b15 write_b blb15 1k
 vforce force 0 {vdd}
+* VARR forced from 100 Ohm, the source of the cell_mc trials
 rforce force varr 100
 .nodeset v(x1.q_0_0)={q_start} v(x1.qb_0_0)={qb_start} v(x1.q_0_1)={q_start} v(x1.qb_0_1)={qb_start} v(x1.q_0_2)={q_start} v(x1.qb_0_2)={qb_start} v(x1.q_0_3)={q_start} v(x1.qb_0_3)={qb_start} v(x1.q_0_4)={q_start} v(x1.qb_0_4)={qb_start} v(x1.q_0_5)={q_start} v(x1.qb_0_5)={qb_start} v(x1.q_0_6)={q_start} v(x1.qb_0_6)={qb_start} v(x1.q_0_7)={q_start} v(x1.qb_0_7)={qb_start} v(x1.q_0_8)={q_start} v(x1.qb_0_8)={qb_start} v(x1.q_0_9)={q_start} v(x1.qb_0_9)={qb_start} v(x1.q_0_10)={q_start} v(x1.qb_0_10)={qb_start} v(x1.q_0_11)={q_start} v(x1.qb_0_11)={qb_start} v(x1.q_0_12)={q_start} v(x1.qb_0_12)={qb_start} v(x1.q_0_13)={q_start} v(x1.qb_0_13)={qb_start} v(x1.q_0_14)={q_start} v(x1.qb_0_14)={qb_start} v(x1.q_0_15)={q_start} v(x1.qb_0_15)={qb_start}
 .control

@@ -51,6 +51,7 @@ r_write_b13 write_b blb13 1k
 r_write_b14 write_b blb14 1k
 r_write_b15 write_b blb15 1k
 .include "varr.spice"
+* VARR forced from 100 Ohm, the source of the cell_mc trials
 rforce force varr 100
 * breakpoints every 1 ns after VARR comes back
 .include "fine.spice"

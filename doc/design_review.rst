@@ -262,3 +262,28 @@ sections Review of the first landing and Review of the stalled work, findings 10
        macro run's Python reads but nothing defines.
      - ``test_every_name_read_is_defined`` in ``test_macro.py`` (fails on the file before the fix); CI on a
        clean clone of 651bdfc, 2026-12-25, schematic
+   * - 31
+     - cell_mc's shortened hold sweeps started an ulp or two off the grid of the full sweep, and drv0_mv moved
+       by up to 6 uV in 6 of 20 samples at ss.
+     - Figures of the DC retention rows moved by less than their printed digits, but not repeatably
+     - bench/hold_bounds.awk writes the start in 17 digits that read back as the grid point (Design failures,
+       Hold sweep started off its grid).
+     - ``signoff sim`` of cell_mc at ss, 20 samples, before and after (2026-12-25, schematic): every figure the
+       same; CI on a clean clone of 76a1861, 2026-12-25, schematic, all five corners
+   * - 32
+     - Run values given to the macro decks as .param values arrive an ulp off (0.4, 1.98, 3e-07), and the
+       reset deck's operating point moved with them.
+     - The reset state, and every deck started from it, would depend on ngspice's reading of a number
+     - The runner fills each {name} in as text in its copy of the deck (Design failures, Run values read back
+       through .param).
+     - ``test_values_are_filled_in_as_typed`` in ``test_macro.py``; CI on a clean clone of 76a1861,
+       2026-12-25, schematic
+   * - 33
+     - The graded row and the analog top of the macro decks were kept as typed copies of regular netlists, the
+       row repeating row 0 and the wire loads of the array without their reasons, so that a change of the
+       array's loads would not reach the characterisation.
+     - The characterisation could drift from the macro it stands for
+     - bench/macro/netlists.py types out row.spice and top.spice, the row with the wire loads of
+       cells/top/array.py.
+     - ``test_committed_macro_netlists_are_the_generated_ones`` in ``test_netlists.py`` (fails on the files
+       before the fix)

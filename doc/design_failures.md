@@ -173,6 +173,19 @@ and the loop with the DAC needed 65 to 250 Newton iterations a point with the Sp
 The best full sweep reached 39 of 54 codes at tt in 213 s. At code 63 of sf, sample 2, one DC point agreed
 with the transient within 1 uV. The transient staircase stays.
 
+**Hold sweep started off its grid.** When cell_mc's hold butterflies were shortened to start near -10 mV, a
+start typed in ordinary digits lay an ulp or two off the grid of the old sweep from -50 mV, and drv0_mv moved
+by up to 6 uV in 6 of 20 samples at ss (hand runs of the ss decks, 2026-12-25, schematic). ngspice adds the
+step once a point, so the points are not the decimal ones. bench/hold_bounds.awk now steps the old grid to
+its start and writes it in 17 digits that read back as exactly that point; the 20 samples then gave every
+figure of the full sweep (the note Attempts at missed limits, cell_mc, attempt 2).
+
+**Run values read back through .param.** With the macro run's decks in files under bench/macro, VDD, VREF
+and the like given to a deck as .param values do not arrive as typed: ngspice reads a substituted value back from 16
+digits and lands an ulp off for some (0.4, 1.98, 3e-07), and the reset deck's operating point moved with
+that (scratch runs of the reset deck, 2026-12-25, schematic). The runner now fills each {name} in as text
+in its copy of the deck, and a unit test (test_values_are_filled_in_as_typed) checks the text.
+
 **Power-up reading on the slow clock.** The macro deck's clock slowed whenever byp_b was high, and byp_b is high
 in the discharge, clear and ramp of the power-up reading as well as in a grade's settle and hold. The reading
 took 10.2 ms at 27 C against 10.2 us on chip, VARR sat near 0 V for milliseconds, and leakage alone erased the

@@ -38,6 +38,11 @@ runs took 1,342 and 1,430 CPU-s at tt, 1,601 and 1,585 at ss, 1,417 and 1,451 at
 37 s. With cell_mc at about 2.2 s a run (37 CPU-minutes), the simulations came to about 350 CPU-minutes against
 400, and the wall time to 49 minutes against 60. The machine had been restarted shortly before; the same macro
 runs took up to a quarter longer in the run of 651bdfc, so these figures move with the machine.
+A second CI on a clean clone, of 537a49d (the same tree with these figures written in) and with the locked
+limits beside it (2026-12-25, 21:40 to 22:30 UTC), printed "CI wall time: 2985 s", LOCK PASS and SIGNOFF OPEN
+with the same fault counts. Its macro runs took 1,491 to 1,880 CPU-s (266 CPU-minutes in all), accuracy 2,336 s
+over its 100 runs (39 CPU-minutes), settling 350 s, stability 188 s and read 39 s: about 350 CPU-minutes with
+cell_mc's estimate.
 
 The CI on a clean clone before it (2026-12-25, 14:49 to 15:56 UTC, commit 651bdfc) printed "CI wall time: 3997 s"
 and SIGNOFF OPEN. Its macro runs, with the power-up reading on the 20 MHz clock and the staircases on gear, took

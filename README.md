@@ -31,7 +31,14 @@ The feedback is taken at the far end of the VARR grid by its own sense line. Whi
 the OTA regulates a 1:10 replica of the pass device into a replica bleed at the code (park), so the pass gate
 waits at its operating point and VARR settles quickly when the bypass opens. Before each power-up reading the
 sequencer discharges VARR through the bleed and clamps both bitlines of every column to VSS with all wordlines
-high, which clears any remanence in the cells, and then ramps VARR up one code at a time.
+high, which clears any remanence in the cells. It then enables the regulator and steps the DAC from code 0 to 63,
+holding each code for 2^ramp clock cycles (the sequencer's `ramp` input), before the bypass closes at VDD. The
+regulator is enabled only when the ramp starts, so at 20 MHz ramp must be 4 or more (16 cycles, 0.8 us a code).
+At ramp = 0 (3.2 us in all) VARR stays within 1 mV of 0 V until the bypass closes, and the bypass edge, not a
+ramp through the pass device, sets the power-up bits. At ramp = 4 (51.2 us) VARR stays near 0 V for about 14 us,
+reaches 95 mV within 1.6 us and then follows the DAC a code late up to 390 mV. Settings 1 to 3 have not been run.
+The figures are from schematic runs at tt of 2026-12-25, those at ramp = 4 from a scratch deck of sample 1
+(Design failures, Power-up reading on the slow clock).
 
 ## Files
 

@@ -288,7 +288,7 @@ sections Review of the first landing and Review of the stalled work, findings 10
      - ``test_committed_macro_netlists_are_the_generated_ones`` in ``test_netlists.py`` (fails on the files
        before the fix)
    * - 34
-     - The README named no ramp setting; at ramp = 0 VARR stays at 0 V until the bypass closes.
+     - No document named the ramp setting; ramp = 0 leaves VARR at 0 V until the bypass closes.
      - Host default unspecified
-     - The README asks for ramp = 4 or more at 20 MHz.
-     - None; documents only
+     - README: ramp = 4 or more at 20 MHz.
+     - Schematic runs at tt, 2026-12-25 (Design failures, Power-up reading on the slow clock)

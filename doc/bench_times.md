@@ -44,6 +44,15 @@ with the same fault counts. Its macro runs took 1,491 to 1,880 CPU-s (266 CPU-mi
 over its 100 runs (39 CPU-minutes), settling 350 s, stability 188 s and read 39 s: about 350 CPU-minutes with
 cell_mc's estimate.
 
+A third CI on a clean clone, of 770c2ab (2026-12-26, 06:39 to 08:03 UTC, `.ci/run` with CI=true, an empty HOME
+and the locked limits beside it), ran decks whose text differs from 537a49d's only in comment lines. It printed
+"CI wall time: 5015 s", LOCK PASS and SIGNOFF OPEN with the same fault counts. Its macro runs took 2,668 and
+2,778 CPU-s at tt, 2,964 and 2,974 at ss, 2,671 and 2,791 at ff, 3,229 and 3,251 at sf and 2,242 and 2,275 at fs
+(464 CPU-minutes in all), and accuracy 3,789 s over its 100 runs (63 CPU-minutes). Summed "Total analysis time"
+of settling was 120 to 133 s a corner (638 s), of stability 35 to 78 s (253 s) and of read 33 and 30 s. With
+cell_mc's estimate that is about 580 CPU-minutes against 400, and 84 minutes of wall time against 60, both over
+on this machine for the same decks.
+
 The CI on a clean clone before it (2026-12-25, 14:49 to 15:56 UTC, commit 651bdfc) printed "CI wall time: 3997 s"
 and SIGNOFF OPEN. Its macro runs, with the power-up reading on the 20 MHz clock and the staircases on gear, took
 1,653 and 1,758 CPU-s at tt, 1,917 and 1,925 at ss, 1,701 and 1,693 at ff, 2,115 and 2,028 at sf and 1,768 and

@@ -38,7 +38,7 @@ At ramp = 0 (3.2 us in all) VARR stays within 1 mV of 0 V until the bypass close
 ramp through the pass device, sets the power-up bits. At ramp = 4 (51.2 us) VARR stays near 0 V for about 14 us,
 reaches 95 mV within 1.6 us and then follows the DAC a code late up to 390 mV. Settings 1 to 3 have not been run.
 The figures are from schematic runs at tt of 2026-12-25, those at ramp = 4 from a scratch deck of sample 1
-(Design failures, Power-up reading on the slow clock).
+without the checkerboard (Design failures, Power-up reading on the slow clock).
 
 ## Files
 

@@ -51,7 +51,10 @@ and the locked limits beside it), ran decks whose text differs from 537a49d's on
 (464 CPU-minutes in all), and accuracy 3,789 s over its 100 runs (63 CPU-minutes). Summed "Total analysis time"
 of settling was 120 to 133 s a corner (638 s), of stability 35 to 78 s (253 s) and of read 33 and 30 s. With
 cell_mc's estimate that is about 580 CPU-minutes against 400, and 84 minutes of wall time against 60, both over
-on this machine for the same decks.
+on this machine for the same decks. A fourth, of 3b40cbd (2026-12-26, 08:11 to 09:16 UTC, the same decks, the
+locked limits copied beside the clone), printed "CI wall time: 3886 s", LOCK PASS and SIGNOFF OPEN with the same
+fault counts; its macro runs took 1,904 to 2,382 CPU-s (342 CPU-minutes in all) and accuracy 3,417 s (57
+CPU-minutes).
 
 The CI on a clean clone before it (2026-12-25, 14:49 to 15:56 UTC, commit 651bdfc) printed "CI wall time: 3997 s"
 and SIGNOFF OPEN. Its macro runs, with the power-up reading on the 20 MHz clock and the staircases on gear, took
